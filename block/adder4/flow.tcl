@@ -1,0 +1,214 @@
+# ------------------------------------------------------------------------------
+# flow.tcl    OpenROAD place and route of block adder4
+# ------------------------------------------------------------------------------
+
+proc env_value {name} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    error "flow.tcl: environment variable $name is not set"
+  }
+  return $::env($name)
+}
+
+proc need_file {path} {
+  if {![file isfile $path]} {
+    error "flow.tcl: missing file $path"
+  }
+  return $path
+}
+
+set design     [env_value DESIGN]
+set output     [env_value OUTPUT_DIR]
+set tech_lef   [need_file [env_value TECH_LEF]]
+set cell_lefs  [env_value CELL_LEFS]
+set netlist    [need_file [env_value VERILOG]]
+set template   [need_file [env_value TEMPLATE_TCL]]
+set threads    [env_value NUM_CORES]
+
+source $template
+
+# ----------------------------------------------------------- block choices ---
+
+set utilisation   0.40     ;# logic cells over the core, taps and fill excluded
+set min_rows      2
+set core_margin   3.0      ;# die edge to core, rounded up to sites and tracks
+set place_density 0.60
+set signal_layers Metal2-Metal5
+set m5_width      1.0
+set m5_spacing    1.0
+set m5_rows       4        ;# Metal5 strap pair pitch in rows
+
+set_thread_count $threads
+
+# -------------------------------------------------------------------- read ---
+
+read_lef $tech_lef
+foreach lef $cell_lefs {
+  read_lef [need_file $lef]
+}
+
+if {[info exists ::env(LIBERTY)] && [file isfile $::env(LIBERTY)]} {
+  read_liberty $::env(LIBERTY)
+} else {
+  puts "flow.tcl: no Liberty, placement runs without timing"
+}
+
+read_verilog $netlist
+link_design $design
+
+set db    [ord::get_db]
+set block [ord::get_db_block]
+set dbu   [$block getDbUnitsPerMicron]
+
+proc um {value} {
+  return [expr {double($value) / $::dbu}]
+}
+
+set tap_master [$db findMaster $tap_cell]
+if {$tap_master eq "NULL"} {
+  error "flow.tcl: no LEF macro $tap_cell"
+}
+set tap_width [um [$tap_master getWidth]]
+
+# --------------------------------------------------------------- floorplan ---
+
+set cell_area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  set cell_area [expr {$cell_area + [um [$master getWidth]] * [um [$master getHeight]]}]
+}
+
+set core_target [expr {$cell_area / $utilisation}]
+set rows        [expr {max($min_rows, int(round(sqrt($core_target) / $row_height)))}]
+set sites       [expr {int(ceil($core_target / ($rows * $row_height) / $site_width))
+                       + 2 * int(round($tap_width / $site_width))}]
+set core_width  [expr {$sites * $site_width}]
+set core_height [expr {$rows * $row_height}]
+
+# The core corner sits on a site and on a Metal1 track, so that cell pins
+# fall on the pin tracks and rails on the rail tracks.
+set margin_x    [expr {ceil($core_margin / $site_width - 1e-9) * $site_width}]
+set margin_y    [expr {ceil($core_margin / $row_height - 1e-9) * $row_height}]
+
+set core_box [list $margin_x $margin_y \
+                   [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
+set die_box  [list 0 0 [expr {2 * $margin_x + $core_width}] [expr {2 * $margin_y + $core_height}]]
+
+proc microns {box} {
+  return [lmap value $box {format %.3f $value}]
+}
+
+puts [format "flow.tcl: cell area %.2f um2, %d rows of %d sites, die %s" \
+        $cell_area $rows $sites [microns $die_box]]
+initialize_floorplan -site $site_name -die_area [microns $die_box] -core_area [microns $core_box]
+
+# ------------------------------------------------------------------ tracks ---
+
+# Every layer gets the template grid in both directions, as the IHP
+# platform's own track file swaps the Metal2 and Metal3 pitches.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset $pin_offset -x_pitch $site_width \
+                     -y_offset $m3_offset -y_pitch $track_pitch
+}
+
+# -------------------------------------------------------------- tap cells ---
+
+# Tapcell staggers its taps between rows, so taps in one row are twice
+# the distance apart.
+tapcell -tapcell_master $tap_cell -endcap_master $tap_cell \
+        -distance [expr {$tap_pitch_max / 2.0 - $tap_width}]
+
+# Every row must start and end on a TAP and hold one at least every
+# tap_pitch_max, for ThickGateOx closure and latch-up.
+foreach row [$block getRows] {
+  set row_box [$row getBBox]
+  set taps {}
+  foreach inst [$block getInsts] {
+    set box [$inst getBBox]
+    if {[[$inst getMaster] getName] eq $tap_cell && [$box yMin] == [$row_box yMin]} {
+      lappend taps [list [um [$box xMin]] [um [$box xMax]]]
+    }
+  }
+  set taps [lsort -real -index 0 $taps]
+  if {[llength $taps] < 2
+      || [lindex $taps 0 0] != [um [$row_box xMin]]
+      || [lindex $taps end 1] != [um [$row_box xMax]]} {
+    error "flow.tcl: [$row getName] does not start and end on $tap_cell"
+  }
+  foreach left [lrange $taps 0 end-1] right [lrange $taps 1 end] {
+    if {[lindex $right 0] - [lindex $left 0] > $tap_pitch_max + 1e-6} {
+      error "flow.tcl: [$row getName] has taps [lindex $left 0] and [lindex $right 0] um\
+             more than $tap_pitch_max um apart"
+    }
+  }
+}
+
+# ------------------------------------------------------------ power grid ---
+
+foreach supply $supplies {
+  set kind [expr {$supply eq "VSS" ? "-ground" : "-power"}]
+  add_global_connection -net $supply -pin_pattern "^${supply}\$" $kind
+}
+global_connect
+
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name core -voltage_domains CORE -pins Metal5
+
+add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
+
+# Metal4 straps run over the endcap columns only, VDD on the left and VSS
+# on the right, because their via stacks would crowd the Metal2 pins of
+# logic cells anywhere else.
+set strap_m4 [expr {$tap_width / 2.0}]
+set strap_m4_offset [expr {($tap_width - $strap_m4) / 2.0}]
+add_pdn_stripe -grid core -layer Metal4 -nets VDD -width $strap_m4 \
+               -offset $strap_m4_offset -pitch $core_width -number_of_straps 1
+add_pdn_stripe -grid core -layer Metal4 -nets VSS -width $strap_m4 \
+               -offset [expr {$core_width - $tap_width + $strap_m4_offset}] \
+               -pitch $core_width -number_of_straps 1
+
+add_pdn_stripe -grid core -layer Metal5 -width $m5_width -spacing $m5_spacing \
+               -pitch [expr {$m5_rows * $row_height}] -offset [expr {$row_height / 2.0}] \
+               -extend_to_boundary
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+add_pdn_connect -grid core -layers {Metal4 Metal5}
+pdngen
+
+# --------------------------------------------------------------- IO pins ---
+
+place_pins -hor_layers Metal3 -ver_layers Metal2
+
+# ---------------------------------------------------------------- placing ---
+
+global_placement -density $place_density
+detailed_placement
+check_placement -verbose
+
+filler_placement $fill_cells
+check_placement -verbose
+
+# ---------------------------------------------------------------- routing ---
+
+set_routing_layers -signal $signal_layers
+global_route
+
+detailed_route -output_drc $output/route_drc.rpt -verbose 1
+set violations [detailed_route_num_drvs]
+
+# ----------------------------------------------------------------- output ---
+
+write_db      $output/$design.odb
+write_def     $output/$design.def
+write_verilog $output/${design}_final.v
+
+set counts [dict create]
+foreach inst [$block getInsts] {
+  dict incr counts [[$inst getMaster] getName]
+}
+dict for {master count} $counts {
+  puts [format "flow.tcl: %-12s %d" $master $count]
+}
+puts "flow.tcl: router violations $violations"
+
+if {$violations > 0} {
+  error "flow.tcl: detailed_route left $violations violations, see $output/route_drc.rpt"
+}

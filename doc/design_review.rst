@@ -1,0 +1,227 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Design review findings of spl13hv and their coverage
+.. ----------------------------------------------------------------------------
+
+=====================
+spl13hv design review
+=====================
+
+1. Review
+=========
+
+The plan of the library, *spl13hv: single-rail pass-transistor cells for
+SG13G2 thick-oxide rows*, was reviewed once before any design work. The review
+was made in three passes, each of which looked for one kind of failure across
+the whole design: ordinary operation, limits and mode changes, and budgets.
+Every finding was checked against the plan and the kit, and the plan was
+changed.
+
+A second review was taken along with the first issue. Its two cases concern
+the level restorer LSH_X1 and the carry cells CARRY_P and CARRY_N, none of
+which exists yet. The cases were found by reading the plan and the
+specification, without simulation, and nothing was simulated to judge them.
+
+Steps are those of the order of work in section 13 of the plan. A part that is
+not built yet has a row in the pending list (``signoff/pending``), and the
+row's reason states what the part must do.
+
+Each finding is given one of the severities below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Severity
+     - Meaning
+   * - blocks release
+     - The first release cannot be cut, for example because CI cannot end
+       within its time limit.
+   * - wrong result
+     - A cell or block does not do what its views claim, or a defective part
+       passes sign-off.
+   * - costly rework
+     - A run or a study is void and must be redone.
+   * - minor
+     - A context figure is wrong, and no product view is affected.
+
+2. Findings of the first review
+===============================
+
+The first review found five cases that failed. Each is listed below with the
+change made to the plan and the check that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CI on a 2-core machine. About 14,700 characterisation transients
+       (68 arc states, two edges, 36 grid points, three corners) at 0.5 s each
+       take 60 minutes on 2 cores. That alone fills the time CI may take,
+       before sign-off, the block flow and the own checks have run.
+     - blocks release
+     - CI is budgeted at 120 core-minutes, with a 2-core machine as the design
+       case (plan section 12). Models are loaded once per arc, both edges
+       share one transient, and only the slowest side state gets the full
+       grid. The fast corner joins CI only after a measured run shows room.
+       Power and study rows run at the typical corner only, with that reason
+       in the row.
+     - CI wall time and the run count of each step, reported for every issue
+       (section 4 for this issue). A measured 2-core run in step 2. The fast
+       corner in step 7 (row ``release1:corner:fast_3p60V_m40C``).
+   * - 2
+     - Two-supply chain, bit 1, with a1 = 1, b1 = 0 and c1 = 1. Both carry
+       stages were non-inverting, because CI passed two inverters, yet the
+       chain alternated CARRY_P and CARRY_N with inverted operands. CARRY_N
+       gave MAJ(0, 1, 1) = 1, which was read as the inverted carry, so C2 = 0.
+       Every propagate vector on an even stage was wrong. No check saw it,
+       because each cell matched its own model and the block matched its own
+       schematic.
+     - wrong result
+     - Both stages invert. CARRY_P gives CO_N = !MAJ(A, B, CI) and CARRY_N
+       gives CO = MAJ(A, B, !CI_N), as in section 5.1 of *Single Ended
+       Pass-Transistor Logic: A comparison with CMOS and CPL*. Operands stay
+       true at the pins, and CI is buffered by two VDDL inverters. Every
+       adder of the block is proved equal to a + b + cin over all 512 vectors
+       with the Verilog models of the cells, and a few vectors are run in
+       ngspice on the extracted block.
+     - ``make check-block`` in step 3 (row ``release1:check:check-block``).
+       The ``logic`` check on CARRY_P and CARRY_N and the two-supply adder in
+       step 6 (rows ``release1:cell:CARRY_P``, ``release1:cell:CARRY_N``,
+       ``release1:block:adder_dual``).
+   * - 3
+     - A carry at VDDL (2.5 V at tt) drives XOR2_X1 or an output cell whose
+       input inverter runs on 3.3 V. The PMOS sees 0.8 V against a threshold
+       of 0.63 V and draws 1.2 to 2.9 uA for every high carry, 24 to 58 times
+       the bound of 50,000 pA. STA also times a full-swing table for a
+       reduced-swing input.
+     - wrong result
+     - No VDD gate may see a VDDL level. LSH_X1 restores a VDDL swing to VDD
+       through a VDDL inverter, a pass device and a version A output, and the
+       carries of the block reach the sums and outputs only through it. A
+       netlist walk fails where an output of the VDDL domain drives anything
+       but a carry-in or an LSH_X1 input.
+     - Spec rows ``static_LSH_X1`` and ``static_adder4_dual`` in step 6,
+       widened by the second review (section 3). The domain walk of
+       ``make check-block`` in step 3.
+   * - 4
+     - The supply sweep of the study at 1.2 V, tt. The pass high level is
+       about 0.6 V, at the NMOS threshold, and the restoring inverter does not
+       switch within a 10 ns period. The measures fail and the run is void.
+     - costly rework
+     - The sweep starts at the lowest supply at which FA_X1 passes all eight
+       vectors at each corner. Lower points are listed in the bench's
+       ``may_fail`` and reported as not functional.
+     - The study bench under sign-off in step 4 (row
+       ``release1:study:optimum_supply``).
+   * - 5
+     - The 1.2 V context adder of two ``sg13g2_xor2_1`` and one
+       ``sg13g2_a21o_1``, with A = 1, B = 0 and CI = 0. No input of the a21o
+       receives the generate term, so no wiring gives the majority.
+     - minor
+     - The carry is taken from ``sg13g2_mux2_1`` as P ? CI : A, the form of
+       the SPL carry.
+     - The study comparison run in step 4 (row ``release1:study:fa_xor``).
+
+3. Cases of the second review
+=============================
+
+Both cases of the second review hold. The parts they concern are not built, so
+each rule is carried by the pending rows of those parts until step 6 builds
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Carried by
+   * - 1
+     - The locked row ``static_LSH_X1`` names the state with A held at VDDL.
+       The VDDL inverter then outputs 0 V, the pass node is low, Y is high and
+       the keeper is off, so the row reads only off-state leakage and passes
+       with the keeper removed. The state at risk is A = 0, in which the pass
+       node is driven high and the keeper can feed current from VDD back into
+       VDDL. ``static_adder4_dual`` does not close the gap. Four shifters at
+       150 nA each, three times the cell bound, draw 600 nA and pass its bound
+       of 800,000 pA, and a signed sum of the supply currents cancels the
+       current from VDD into VDDL.
+     - wrong result
+     - The static bench of LSH_X1 must drive A with a VDDL swing, measure
+       A = 0 after a fall from VDDL as well as A at VDDL, and print the worse.
+       Both two-supply benches must take the current of each supply as a
+       magnitude.
+     - Rows ``spl13hv:spec:static_LSH_X1`` and
+       ``spl13hv:spec:static_adder4_dual``, step 6.
+   * - 2
+     - LSH_X1 (Y = A) is the only non-inverting one-input cell of the library,
+       and nothing in its Liberty keeps a tool from inserting it as a buffer
+       in a VDD-only block. With VDDL unconnected, A = 1 pulls the pass node
+       low and Y goes high. When A returns to 0 nothing drives the node up,
+       so Y stays high while the Verilog model shows Y = A. CARRY_P and
+       CARRY_N are likewise open to automatic selection as majority gates,
+       which puts VDDL levels on VDD gates.
+     - wrong result
+     - Liberty must mark LSH_X1, CARRY_P and CARRY_N ``dont_use``, mark
+       LSH_X1 as a level shifter, and relate each signal pin to its supply
+       (VDD or VDDL) and that supply's voltage. The datasheets must state
+       that these cells are instantiated by hand.
+     - Rows ``release1:cell:LSH_X1``, ``release1:cell:CARRY_P`` and
+       ``release1:cell:CARRY_N``, step 6 for Liberty and step 7 for the
+       datasheets.
+
+Case 1 was checked against the structure of LSH_X1 in section 3 of the plan.
+A drives a VDDL inverter whose output feeds the source of the pass device, and
+a version A output inverter on VDD restores the pass node. A high level on A
+therefore gives a low pass node, and the node is driven high only when A = 0.
+At tt it then rises to about 2.5 V, the lower of VDDL and the pass high level
+(2.50 V in the table of section 1 of the plan). The same table gives 1.7 uA for
+a 3.3 V inverter with its input at that level, 34 times the cell bound, so a
+missing keeper shows only in the state A = 0.
+
+With the keeper in place the node is pulled to VDD, and the pass device sits
+between VDD and VDDL with its gate at VDD. Its current flows from VDD into
+VDDL, and its size depends on how far VDDL lies above the pass high level.
+From the table of section 1 and the corner voltages, that difference is 0 V at
+tt, -0.05 V at ss 125 C and +0.02 V at ff -40 C. None of these currents has
+been measured, because LSH_X1 does not exist yet.
+
+For case 2, LSH_X1 is the only cell whose function is Y = A on one input. The
+other single-input cells (INV_RA_X1, INV_RD_X4) invert, and TIEHI and TIELO
+have no input.
+
+4. Coverage in the first issue
+==============================
+
+The first issue covers the items below with runs of its own. Values shown as
+(run pending) are entered from the CI run of the first issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Item
+     - Check or run
+     - Result
+   * - Restoring PMOS removed from INV_RA_X1
+     - Fault ``tests/faults/keeper_removed.patch`` under sign-off's
+       ``faults`` check, which must turn ``spec:static_INV_RA_X1`` from pass
+       to fail
+     - (run pending)
+   * - CI wall time, 8 cores
+     - CI run of the first issue
+     - (run pending)
+   * - Run count and wall time of each step
+     - CI run of the first issue
+     - (run pending)
+   * - CI wall time, 2 cores
+     - Measured 2-core run, step 2
+     - not run in the first issue

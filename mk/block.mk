@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------------------
+# block.mk    Netlist, place and route and GDS of block adder4
+# ------------------------------------------------------------------------------
+
+PYTHON        ?= $(or $(PYTHON_EXE),python3)
+BUILD         ?= build
+NUM_CORES     ?= $(shell nproc)
+FLOW_HOME     ?= /opt/orfs/flow
+PDK_ROOT      ?= /opt/pdk
+KIT_ROOT      := $(PDK_ROOT)/ihp-sg13g2
+
+BLOCK         := adder4
+BLOCK_SOURCE  := block/$(BLOCK)
+BLOCK_DIR     := $(BUILD)/$(BLOCK)
+BLOCK_TECH    ?= $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
+BLOCK_LEFS    ?= lef/spl13hv_site.lef lef/spl13hv.lef
+BLOCK_MAP     ?= $(KIT_ROOT)/libs.tech/klayout/tech/sg13g2.map
+BLOCK_LIBERTY ?= $(BUILD)/lib/spl13hv_typ_3p30V_25C.lib
+BLOCK_CELLS   := $(shell $(PYTHON) -c 'from spl.cells import CELLS; print(*CELLS)')
+BLOCK_GDS     := $(BLOCK_CELLS:%=$(BUILD)/gds/%.gds)
+
+XSCHEM_RC     := $(KIT_ROOT)/libs.tech/xschem/xschemrc
+XSCHEM_TCL    := set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :cells
+
+.PHONY: block
+
+block: $(BLOCK_DIR)/$(BLOCK).gds
+
+# ---------------------------------------------------------------- netlist ---
+
+$(BLOCK_DIR)/$(BLOCK).spice: $(BLOCK_SOURCE)/$(BLOCK).sch $(wildcard cells/*/*.sym cells/*/*.sch)
+	@mkdir -p $(BLOCK_DIR)
+	rm -f $@
+	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	    --tcl '$(XSCHEM_TCL)' -o $(BLOCK_DIR) -N $(BLOCK).spice $<
+	test -s $@
+
+$(BLOCK_DIR)/$(BLOCK).v: $(BLOCK_DIR)/$(BLOCK).spice spl/block.py spl/cells.py
+	$(PYTHON) -m spl.block verilog $< -o $@
+
+$(BLOCK_DIR)/template.tcl: spl/block.py spl/template.py spl/cells.py
+	$(PYTHON) -m spl.block tcl -o $@
+
+# ------------------------------------------------------------------- flow ---
+
+$(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def &: $(BLOCK_SOURCE)/flow.tcl \
+	    $(BLOCK_DIR)/$(BLOCK).v $(BLOCK_DIR)/template.tcl $(BLOCK_LEFS) $(wildcard $(BLOCK_LIBERTY))
+	rm -f $(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def
+	@start=$$(date +%s%N); \
+	DESIGN=$(BLOCK) OUTPUT_DIR=$(BLOCK_DIR) TECH_LEF=$(BLOCK_TECH) CELL_LEFS="$(BLOCK_LEFS)" \
+	VERILOG=$(BLOCK_DIR)/$(BLOCK).v TEMPLATE_TCL=$(BLOCK_DIR)/template.tcl \
+	LIBERTY=$(BLOCK_LIBERTY) NUM_CORES=$(NUM_CORES) \
+	    openroad -exit -no_init $(BLOCK_SOURCE)/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1; \
+	status=$$?; \
+	elapsed=$$(( ($$(date +%s%N) - start) / 1000000 )); \
+	printf 'block: openroad flow %d.%03d s on %s threads, exit %d, log %s\n' \
+	    $$((elapsed / 1000)) $$((elapsed % 1000)) $(NUM_CORES) $$status $(BLOCK_DIR)/flow.log; \
+	if [ $$status -ne 0 ]; then tail -n 20 $(BLOCK_DIR)/flow.log; exit 1; fi
+	grep 'flow.tcl:' $(BLOCK_DIR)/flow.log
+	test -s $(BLOCK_DIR)/$(BLOCK).odb
+	test -s $(BLOCK_DIR)/$(BLOCK).def
+
+# -------------------------------------------------------------------- GDS ---
+
+$(BLOCK_DIR)/$(BLOCK).gds: $(BLOCK_DIR)/$(BLOCK).def $(BLOCK_SOURCE)/gds.py $(BLOCK_LEFS) $(BLOCK_GDS)
+	rm -f $@
+	$(PYTHON) $(BLOCK_SOURCE)/gds.py --def $< --map $(BLOCK_MAP) \
+	    $(addprefix --lef ,$(BLOCK_TECH) $(BLOCK_LEFS)) \
+	    --gds '$(BUILD)/gds/{cell}.gds' --output $@
+	test -s $@

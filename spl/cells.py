@@ -1,0 +1,26 @@
+# ------------------------------------------------------------------------------
+# cells.py    Cell list of spl13hv with pins and functions
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:     str
+    sites:    int
+    inputs:   tuple = ()
+    outputs:  dict = field(default_factory=dict)   # pin -> Liberty function
+    supplies: tuple = ("VDD", "VSS")
+    kind:     str = "logic"                        # logic, tap or fill
+
+
+CELLS = {
+    cell.name: cell for cell in (
+        Cell("TAP",       sites=4, kind="tap"),
+        Cell("FILL1",     sites=1, kind="fill"),
+        Cell("INV_RA_X1", sites=10, inputs=("A",), outputs={"Y": "!A"}),
+    )
+}
+
+LOGIC = [cell.name for cell in CELLS.values() if cell.kind == "logic"]

@@ -1,0 +1,750 @@
+# ------------------------------------------------------------------------------
+# characterise.py    ngspice characterisation of the spl13hv cells
+# ------------------------------------------------------------------------------
+
+import argparse
+import itertools
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from spl import cells as cell_list
+from spl.liberty import evaluate, parse_function, supply_level, when_text
+
+ROOT     = Path(__file__).resolve().parents[1]
+LIMITS   = ROOT / "signoff" / "spl13hv.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT      = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODELS   = KIT / "models" / "cornerMOShv.lib"
+OSDI     = KIT / "osdi"
+SET_RC   = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "setRC.tcl"
+
+# ---------------------------------------------------------------- grid ---
+
+SLEWS_NS      = (0.05, 0.2, 0.5, 1.0, 2.0, 4.0)    # 20 to 80 %
+SMALL_LOAD_FF = 1.0
+FANOUTS       = (1, 4, 10, 20, 40)                 # INV_RA_X1 inputs, each behind its wire
+WIRE_UM       = 100.0
+LOAD_CELL     = "INV_RA_X1"
+
+DELAY_PCT     = 50
+SLEW_LOW_PCT  = 20
+SLEW_HIGH_PCT = 80
+RAMP_SHARE    = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100
+
+# --------------------------------------------------------------- timing ---
+# Every edge gets a window of its ramp plus a settling time that grows with
+# the load. A point whose output has not settled is run again, longer.
+
+START_NS        = 0.1
+SETTLE_NS       = 1.5
+SETTLE_NS_PER_FF = 0.02
+SETTLE_TOLERANCE = 0.02     # share of the swing
+RETRIES          = 2
+STEP_MIN_NS      = 0.002
+STEP_MAX_NS      = 0.02
+CAP_SLEW_NS      = 0.2      # pin capacitance is taken here, on the small load
+OPTIONS          = ""
+
+END_MARK = "@@end"
+
+
+class CharError(Exception):
+    pass
+
+
+# ============================================================== set-up ===
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    found = limits.get("corner", [])
+    if not found:
+        raise CharError(f"{LIMITS} lists no corner")
+    return found
+
+
+def corner_by_name(name):
+    for corner in corners():
+        if corner["name"] == name:
+            return corner
+    raise CharError(f"no corner {name} in {LIMITS}")
+
+
+def typical_corner():
+    found = [corner for corner in corners() if corner["process"] == "tt"]
+    if len(found) != 1:
+        raise CharError(f"{LIMITS} must hold exactly one tt corner")
+    return found[0]
+
+
+def wire_ff():
+    """Capacitance of the load wire, from the flow's Metal2 value in pF/um."""
+    if not SET_RC.is_file():
+        raise CharError(f"{SET_RC} is missing")
+    match = re.search(r"-layer\s+Metal2\s.*?-capacitance\s+(\S+)", SET_RC.read_text())
+    if not match:
+        raise CharError(f"{SET_RC} gives no Metal2 capacitance")
+    return float(match.group(1)) * 1e3 * WIRE_UM
+
+
+def load_points(inverter_ff):
+    unit = inverter_ff + wire_ff()
+    return [SMALL_LOAD_FF] + [round(count * unit, 2) for count in FANOUTS]
+
+
+def spiceinit():
+    libraries = sorted(OSDI.glob("*.osdi"))
+    if not libraries:
+        raise CharError(f"no .osdi file in {OSDI}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {library}" for library in libraries]
+    return "\n".join(lines) + "\n"
+
+
+def read_ports(netlist, cell):
+    """Port order of the cell's .subckt line, with continuation lines."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharError(f"netlist {path} is missing")
+    lines = path.read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell.name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            ports = [port for port in ports if "=" not in port]
+            needed = set(cell.inputs) | set(cell.outputs) | set(cell.supplies)
+            if needed - set(ports):
+                raise CharError(f"{path}: .subckt {cell.name} lacks {sorted(needed - set(ports))}")
+            return ports
+    raise CharError(f"{path} holds no .subckt {cell.name}")
+
+
+# ============================================================ arc plan ===
+
+def states(pins):
+    return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+def sense(tree, pin, side):
+    low = evaluate(tree, {**side, pin: 0})
+    high = evaluate(tree, {**side, pin: 1})
+    if low == high:
+        return None
+    return "positive_unate" if high > low else "negative_unate"
+
+
+def condition(tree, pin, side_pins, state):
+    """Widest cube of side pins around STATE with the same sense everywhere.
+
+    Pins are dropped in order while every state the cube covers keeps the
+    arc's sense, so the states inside one cube share a `when`.
+    """
+    wanted = sense(tree, pin, state)
+    cube = dict(state)
+    for side_pin in side_pins:
+        trial = {name: level for name, level in cube.items() if name != side_pin}
+        free = [name for name in side_pins if name not in trial]
+        if all(sense(tree, pin, {**trial, **other}) == wanted for other in states(free)):
+            cube = trial
+    return cube
+
+
+@dataclass
+class Arc:
+    output:  str
+    input:   str
+    when:    str
+    sense:   str
+    members: list = field(default_factory=list)   # side states, each a dict
+
+
+def plan_arcs(cell):
+    arcs = []
+    for output, function in cell.outputs.items():
+        tree = parse_function(function)
+        for pin in cell.inputs:
+            side_pins = [name for name in cell.inputs if name != pin]
+            groups = {}
+            for state in states(side_pins):
+                arc_sense = sense(tree, pin, state)
+                if arc_sense is None:
+                    continue
+                cube = condition(tree, pin, side_pins, state)
+                key = when_text(cube)
+                if key not in groups:
+                    groups[key] = Arc(output, pin, key, arc_sense)
+                groups[key].members.append(state)
+            arcs += groups.values()
+    return arcs
+
+
+def slowest(delays):
+    """Key of the largest delay; the first one wins a tie."""
+    if not delays:
+        raise CharError("no delay to choose from")
+    best = None
+    for key, value in delays.items():
+        if value is None or math.isnan(value):
+            raise CharError(f"delay of {key} is missing")
+        if best is None or value > delays[best]:
+            best = key
+    return best
+
+
+# =============================================================== decks ===
+
+@dataclass
+class Point:
+    slew:   float      # ns, 20 to 80 %
+    load:   float      # fF on every output
+    settle: float      # ns after the ramp
+
+    @property
+    def ramp(self):
+        return self.slew / RAMP_SHARE
+
+    @property
+    def window(self):
+        return self.ramp + self.settle
+
+    @property
+    def edges(self):
+        first = START_NS
+        second = first + self.window
+        return first, second, second + self.window
+
+    @property
+    def step(self):
+        return min(max(self.ramp / 10, STEP_MIN_NS), STEP_MAX_NS)
+
+
+def settle_time(load):
+    return SETTLE_NS + SETTLE_NS_PER_FF * load
+
+
+def _pulse(low, high, point):
+    first, _, end = point.edges
+    width = point.window - point.ramp
+    return [low, high, first * 1e-9, point.ramp * 1e-9, point.ramp * 1e-9, width * 1e-9, 4 * end * 1e-9]
+
+
+def _vector(values):
+    return "[ " + " ".join(f"{value:.6g}" for value in values) + " ]"
+
+
+@dataclass
+class Setup:
+    corner:  dict
+    cell:    object
+    netlist: str
+    ports:   list
+
+    @property
+    def vdd(self):
+        return float(self.corner["vdd"])
+
+    def supplies(self):
+        return {supply: supply_level(supply, self.corner) for supply in self.cell.supplies}
+
+    def header(self, title):
+        corner = self.corner
+        params = {"vdd": corner["vdd"], **corner.get("params", {})}
+        lines = [f"* {title}",
+                 f".lib {MODELS} mos_{corner['process']}",
+                 f".include {Path(self.netlist).resolve()}",
+                 f".temp {corner['temp']}",
+                 f".options {OPTIONS}" if OPTIONS else "*",
+                 ".param " + " ".join(f"{name}={value}" for name, value in params.items())]
+        for supply, level in self.supplies().items():
+            lines.append(f"vsup_{supply} {supply} 0 {level}")
+        for pin in self.cell.inputs:
+            lines.append(f"vin_{pin} {pin} 0 pulse(0 0 1 1n 1n 1 10)")
+        lines.append(f"xdut {' '.join(self.ports)} {self.cell.name}")
+        for pin in self.cell.outputs:
+            lines.append(f"cload_{pin} {pin} 0 {SMALL_LOAD_FF}f")
+        return lines
+
+    def save(self):
+        nodes = list(self.cell.inputs) + list(self.cell.outputs)
+        nodes += [f"vsup_{supply}#branch" for supply in self.cell.supplies]
+        nodes += [f"vin_{pin}#branch" for pin in self.cell.inputs]
+        return "save " + " ".join(nodes)
+
+
+def _hold(pin, level, vdd, point):
+    value = vdd * level
+    return f"alter @vin_{pin}[pulse] = {_vector([value, value] + _pulse(0, 0, point)[2:])}"
+
+
+def transient(setup, pin, side, point, tag, outputs):
+    """Control lines and measure names of one point: `pin` rises, then falls."""
+    vdd = setup.vdd
+    first, second, end = point.edges
+    lines = [f"alter @vin_{pin}[pulse] = {_vector(_pulse(0, vdd, point))}"]
+    lines += [_hold(name, level, vdd, point) for name, level in side.items()]
+    lines += [f"alter cload_{name} {point.load * 1e-15:.6g}" for name in setup.cell.outputs]
+    lines.append(f"tran {point.step * 1e-9:.4g} {end * 1e-9:.6g}")
+    names = []
+
+    def measure(name, text):
+        lines.append(f"meas tran {name} {text}")
+        names.append(name)
+
+    middle, low, high = vdd * DELAY_PCT / 100, vdd * SLEW_LOW_PCT / 100, vdd * SLEW_HIGH_PCT / 100
+    windows = {1: (first, second, "rise"), 2: (second, end, "fall")}
+    for edge, (start, stop, input_edge) in windows.items():
+        delay = f"td={start * 1e-9:.6g}"
+        for output, output_edge in outputs.get(edge, {}).items():
+            measure(f"d{edge}_{output}_{tag}",
+                    f"trig v({pin}) val={middle:.6g} {delay} {input_edge}=1 "
+                    f"targ v({output}) val={middle:.6g} {delay} {output_edge}=1")
+            begin, finish = (low, high) if output_edge == "rise" else (high, low)
+            measure(f"s{edge}_{output}_{tag}",
+                    f"trig v({output}) val={begin:.6g} {delay} {output_edge}=1 "
+                    f"targ v({output}) val={finish:.6g} {delay} {output_edge}=1")
+            measure(f"v{edge}_{output}_{tag}", f"find v({output}) at={(stop - 0.001) * 1e-9:.6g}")
+        span = f"from={start * 1e-9:.6g} to={stop * 1e-9:.6g}"
+        for supply, level in setup.supplies().items():
+            if level:
+                measure(f"q{edge}_{supply}_{tag}", f"integ i(vsup_{supply}) {span}")
+        measure(f"q{edge}_in_{tag}", f"integ i(vin_{pin}) {span}")
+    lines.append("destroy all")
+    return lines, names
+
+
+def deck(setup, title, body):
+    lines = setup.header(title)
+    lines += [".control", setup.save()] + body + [f"echo {END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# =========================================================== read back ===
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+
+
+def parse_measures(text, names):
+    """Values of `names` in ngspice output; a name that failed is absent.
+
+    Truncated output (no end mark) and a value that is no finite number are
+    errors, so that a broken run never reads as zero.
+    """
+    if END_MARK not in text:
+        raise CharError("ngspice output is truncated (no end mark)")
+    wanted = {name.lower() for name in names}
+    values = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name, word = match.group(1).lower(), match.group(2)
+        try:
+            value = float(word)
+        except ValueError:
+            raise CharError(f"ngspice printed {name} = {word!r}") from None
+        if not math.isfinite(value):
+            raise CharError(f"ngspice printed {name} = {word}")
+        if name in values:
+            raise CharError(f"ngspice printed {name} twice")
+        values[name] = value
+    return values
+
+
+# ============================================================== running ===
+
+class Runner:
+    """Worker pool with one run folder per worker and per corner."""
+
+    def __init__(self, out, workers):
+        self.out = Path(out)
+        self.workers = workers
+        self.local = threading.local()
+        self.counter = itertools.count()
+        self.lock = threading.Lock()
+        self.runs = {}
+        self.transients = {}
+        self.busy = {}
+
+    def folder(self, corner):
+        if not hasattr(self.local, "index"):
+            self.local.index = next(self.counter)
+        path = self.out / corner / f"w{self.local.index}"
+        if not path.is_dir():
+            path.mkdir(parents=True)
+            (path / ".spiceinit").write_text(spiceinit())
+        return path
+
+    def run(self, corner, name, text, transients):
+        folder = self.folder(corner)
+        (folder / f"{name}.sp").write_text(text)
+        environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+        started = time.perf_counter()
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+        spent = time.perf_counter() - started
+        (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        with self.lock:
+            self.runs[corner] = self.runs.get(corner, 0) + 1
+            self.transients[corner] = self.transients.get(corner, 0) + transients
+            self.busy[corner] = self.busy.get(corner, 0.0) + spent
+        if result.returncode:
+            raise CharError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
+        return result.stdout
+
+    def map(self, function, items):
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(function, items))
+
+
+# ======================================================= cell routines ===
+
+def static_run(runner, setup):
+    """Leakage in every input state, and pin capacitance over side states."""
+    cell, vdd = setup.cell, setup.vdd
+    point = Point(CAP_SLEW_NS, SMALL_LOAD_FF, settle_time(SMALL_LOAD_FF))
+    body, names, leakage_names, cap_runs = [], [], [], []
+
+    for index, state in enumerate(states(cell.inputs)):
+        body += [_hold(pin, level, vdd, point) for pin, level in state.items()]
+        body.append("op")
+        for supply, level in setup.supplies().items():
+            if level:
+                name = f"lk{index}_{supply}"
+                body += [f"let {name} = i(vsup_{supply})", f"print {name}"]
+                leakage_names.append((index, supply, level, name))
+        body.append("destroy all")
+
+    for pin in cell.inputs:
+        side_pins = [name for name in cell.inputs if name != pin]
+        for index, side in enumerate(states(side_pins)):
+            tag = f"{pin}_{index}"
+            lines, found = transient(setup, pin, side, point, tag, {})
+            body += lines
+            names += found
+            cap_runs.append((pin, tag))
+
+    names += [name for *_, name in leakage_names]
+    text = deck(setup, f"static {cell.name} {setup.corner['name']}", body)
+    values = parse_measures(runner.run(setup.corner["name"], f"static_{cell.name}", text, len(cap_runs)),
+                            names)
+    missing = sorted(set(name.lower() for name in names) - set(values))
+    if missing:
+        raise CharError(f"static run of {cell.name}: no value for {', '.join(missing)}")
+
+    leakage = []
+    for index, state in enumerate(states(cell.inputs)):
+        power = sum(-level * values[name.lower()]
+                    for number, supply, level, name in leakage_names if number == index)
+        leakage.append({"state": state, "when": when_text(state), "pw": power * 1e12})
+
+    pins = {}
+    for pin, tag in cap_runs:
+        rise = -values[f"q1_in_{tag}".lower()] / vdd * 1e15
+        fall = values[f"q2_in_{tag}".lower()] / vdd * 1e15
+        if rise <= 0 or fall <= 0:
+            raise CharError(f"{cell.name}/{pin}: input charge has the wrong sign")
+        known = pins.setdefault(pin, {"rise": 0.0, "fall": 0.0})
+        known["rise"] = max(known["rise"], rise)
+        known["fall"] = max(known["fall"], fall)
+    return {"leakage": leakage, "pins": pins}
+
+
+def output_edges(cell, pin, side):
+    """For each input edge (1 rise, 2 fall), the outputs that switch and how."""
+    edges = {1: {}, 2: {}}
+    for output, function in cell.outputs.items():
+        tree = parse_function(function)
+        low, high = evaluate(tree, {**side, pin: 0}), evaluate(tree, {**side, pin: 1})
+        if low != high:
+            edges[1][output] = "rise" if high > low else "fall"
+            edges[2][output] = "fall" if high > low else "rise"
+    return edges
+
+
+def sweep(runner, setup, pin, side, points, leakage, label):
+    """One ngspice run over `points`; points that fail to settle run again, longer.
+
+    Returns, per point index, per input edge and output: delay and slew in
+    ns and internal energy in fJ.
+    """
+    cell, vdd = setup.cell, setup.vdd
+    edges = output_edges(cell, pin, side)
+    results = {}
+    pending = dict(points)
+
+    for attempt in range(RETRIES + 1):
+        body, names = [], []
+        for index, point in pending.items():
+            lines, found = transient(setup, pin, side, point, str(index), edges)
+            body += lines
+            names += found
+        text = deck(setup, f"{label} {cell.name} {setup.corner['name']}", body)
+        run_name = f"{label}_{cell.name}_{pin}_{_state_tag(side)}_{min(pending)}_{attempt}"
+        values = parse_measures(runner.run(setup.corner["name"], run_name, text, len(pending)), names)
+
+        again = {}
+        for index, point in pending.items():
+            measured = _point_result(setup, pin, side, edges, index, point, values, leakage)
+            if measured is None:
+                again[index] = Point(point.slew, point.load, point.settle * 4)
+            else:
+                results[index] = measured
+        if not again:
+            return results
+        pending = again
+
+    raise CharError(f"{cell.name} {pin} {side}: points {sorted(pending)} did not settle "
+                    f"after {RETRIES} longer runs")
+
+
+def _state_tag(side):
+    return "".join(str(level) for level in side.values()) or "x"
+
+
+def _point_result(setup, pin, side, edges, index, point, values, leakage):
+    vdd = setup.vdd
+    first, second, end = point.edges
+    measured = {}
+    for edge, switching in edges.items():
+        after = {**side, pin: 1 if edge == 1 else 0}
+        leak = leakage[when_text({name: after[name] for name in setup.cell.inputs})] * 1e-12
+        window = ((second - first) if edge == 1 else (end - second)) * 1e-9
+        names = [f"d{edge}_{output}_{index}" for output in switching]
+        names += [f"s{edge}_{output}_{index}" for output in switching]
+        names += [f"v{edge}_{output}_{index}" for output in switching]
+        names += [f"q{edge}_{supply}_{index}" for supply, level in setup.supplies().items() if level]
+        if any(name.lower() not in values for name in names):
+            return None
+        for output, output_edge in switching.items():
+            final = vdd if output_edge == "rise" else 0.0
+            if abs(values[f"v{edge}_{output}_{index}".lower()] - final) > SETTLE_TOLERANCE * vdd:
+                return None
+
+        energy = sum(-level * values[f"q{edge}_{supply}_{index}".lower()]
+                     for supply, level in setup.supplies().items() if level)
+        energy -= leak * window
+        rising = [output for output, output_edge in switching.items() if output_edge == "rise"]
+        energy -= len(rising) * point.load * 1e-15 * vdd ** 2
+        share = energy / len(switching) if switching else 0.0
+        for output, output_edge in switching.items():
+            measured[(edge, output)] = {
+                "edge":   output_edge,
+                "delay":  values[f"d{edge}_{output}_{index}".lower()] * 1e9,
+                "slew":   values[f"s{edge}_{output}_{index}".lower()] * 1e9,
+                "energy": share * 1e15,
+            }
+    return measured
+
+
+def grid_points(slews, loads):
+    return {row * len(loads) + column: Point(slew, load, settle_time(load))
+            for row, slew in enumerate(slews) for column, load in enumerate(loads)}
+
+
+# ============================================================ corner run ===
+
+def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run, statics=None):
+    """Results of one corner, as the Liberty writer reads them."""
+    started = time.perf_counter()
+    setups = {}
+    for name in cell_names:
+        cell = cell_list.CELLS[name]
+        path = netlist.format(cell=name)
+        setups[name] = Setup(corner, cell, path, read_ports(path, cell))
+
+    # static runs
+    statics = dict(statics or {})
+    missing = [name for name in cell_names if name not in statics]
+    for name, result in zip(missing, runner.map(lambda name: static_run(runner, setups[name]), missing)):
+        statics[name] = result
+    if loads is None:
+        loads = load_points(_inverter_ff(statics))
+    points = grid_points(SLEWS_NS, loads)
+    leakages = {name: {item["when"]: item["pw"] for item in statics[name]["leakage"]}
+                for name in cell_names}
+
+    # probe shared conditions
+    plans = {name: plan_arcs(setups[name].cell) for name in cell_names}
+    corners_of_grid = {0: points[0], len(points) - 1: points[len(points) - 1]}
+    probes = {(name, arc.input, _state_tag(member)): (name, arc.input, member)
+              for name in cell_names for arc in plans[name] if len(arc.members) > 1
+              for member in arc.members}
+    probe_results = dict(zip(probes, runner.map(
+        lambda job: sweep(runner, setups[job[0]], job[1], job[2], corners_of_grid,
+                          leakages[job[0]], "probe"),
+        probes.values())))
+
+    # full grids
+    chosen = {}
+    for name in cell_names:
+        for arc in plans[name]:
+            chosen[(name, arc.output, arc.input, arc.when)] = _candidates(
+                name, arc, probe_results, corners_of_grid)
+    grids = {}
+    for name, output, pin, when in chosen:
+        for member in chosen[(name, output, pin, when)]:
+            for rows in _row_chunks(len(SLEWS_NS), rows_per_run):
+                indices = {index: points[index] for index in points
+                           if index // len(loads) in rows}
+                grids[(name, pin, _state_tag(member), rows[0])] = (name, pin, member, indices)
+    grid_results = dict(zip(grids, runner.map(
+        lambda job: sweep(runner, setups[job[0]], job[1], job[2], job[3], leakages[job[0]], "grid"),
+        grids.values())))
+    merged = {}
+    for (name, pin, tag, _), result in grid_results.items():
+        merged.setdefault((name, pin, tag), {}).update(result)
+
+    # tables
+    cells = {}
+    for name in cell_names:
+        arcs = []
+        for arc in plans[name]:
+            members = chosen[(name, arc.output, arc.input, arc.when)]
+            sweeps = {_state_tag(member): merged[(name, arc.input, _state_tag(member))]
+                      for member in members}
+            arcs.append(_tables(arc, sweeps, len(SLEWS_NS), len(loads)))
+        cells[name] = {**statics[name], "arcs": arcs}
+
+    wall = time.perf_counter() - started
+    return {"corner": corner, "netlist": netlist, "slews": list(SLEWS_NS), "loads": loads,
+            "thresholds": {"delay": DELAY_PCT, "slew_low": SLEW_LOW_PCT, "slew_high": SLEW_HIGH_PCT,
+                           "ramp_share": RAMP_SHARE},
+            "cells": cells, "wall_s": wall}, statics
+
+
+def _inverter_ff(statics):
+    if LOAD_CELL not in statics:
+        raise CharError(f"loads need {LOAD_CELL} at the typical corner")
+    pin = statics[LOAD_CELL]["pins"]["A"]
+    return max(pin["rise"], pin["fall"])
+
+
+def _row_chunks(rows, size):
+    size = size or rows
+    return [tuple(range(start, min(start + size, rows))) for start in range(0, rows, size)]
+
+
+def _candidates(name, arc, probe_results, probe_points):
+    """Members that are slowest at some probe point for some output edge."""
+    if len(arc.members) == 1:
+        return arc.members
+    chosen = []
+    for index in probe_points:
+        for edge in (1, 2):
+            delays = {_state_tag(member):
+                      probe_results[(name, arc.input, _state_tag(member))][index][(edge, arc.output)]["delay"]
+                      for member in arc.members}
+            tag = slowest(delays)
+            member = next(member for member in arc.members if _state_tag(member) == tag)
+            if member not in chosen:
+                chosen.append(member)
+    return chosen
+
+
+def _tables(arc, sweeps, rows, columns):
+    """Liberty tables of an arc, each point from its slowest member."""
+    tables = {key: [[None] * columns for _ in range(rows)]
+              for key in ("cell_rise", "rise_transition", "rise_power",
+                          "cell_fall", "fall_transition", "fall_power")}
+    for index in range(rows * columns):
+        row, column = divmod(index, columns)
+        for edge in (1, 2):
+            delays = {tag: sweep[index][(edge, arc.output)]["delay"] for tag, sweep in sweeps.items()}
+            found = sweeps[slowest(delays)][index][(edge, arc.output)]
+            direction = found["edge"]
+            tables[f"cell_{direction}"][row][column] = found["delay"]
+            tables[f"{direction}_transition"][row][column] = found["slew"]
+            tables[f"{direction}_power"][row][column] = found["energy"]
+    for key, table in tables.items():
+        if any(value is None for line in table for value in line):
+            raise CharError(f"{arc.output} from {arc.input}: {key} is incomplete")
+    return {"output": arc.output, "input": arc.input, "when": arc.when, "sense": arc.sense,
+            "states": [when_text(member) for member in arc.members], **tables}
+
+
+# ================================================================== main ===
+
+def worker_count(requested=None):
+    available = len(os.sched_getaffinity(0))
+    return max(1, min(requested or available, available))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise spl13hv cells with ngspice.")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice",
+                        help="netlist path pattern with {cell}")
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner)")
+    parser.add_argument("--cell", action="append", help="cell name (default: every logic cell)")
+    parser.add_argument("--out", default="build/char")
+    parser.add_argument("--jobs", type=int, help="workers (default and limit: usable cores)")
+    parser.add_argument("--rows-per-run", type=int, default=0,
+                        help="slew rows in one ngspice run (default: the whole grid)")
+    parser.add_argument("--list-corners", action="store_true")
+    parser.add_argument("--typical", action="store_true", help="print the typical corner's name")
+    parser.add_argument("--list-cells", action="store_true", help="print the cells that need a netlist")
+    args = parser.parse_args(argv)
+
+    if args.list_corners:
+        print(" ".join(corner["name"] for corner in corners()))
+        return 0
+    if args.typical:
+        print(typical_corner()["name"])
+        return 0
+    if args.list_cells:
+        print(" ".join(cell_list.LOGIC))
+        return 0
+
+    cell_names = args.cell or list(cell_list.LOGIC)
+    for name in cell_names:
+        if name not in cell_list.LOGIC:
+            raise CharError(f"{name} is not a logic cell of spl/cells.py")
+    wanted = [corner_by_name(name) for name in args.corner] if args.corner else corners()
+    typical = typical_corner()
+    order = sorted(wanted, key=lambda corner: corner["name"] != typical["name"])
+    runner = Runner(args.out, worker_count(args.jobs))
+
+    # loads come from the typical corner's inverter input
+    loads = None
+    if order[0]["name"] != typical["name"]:
+        setup = Setup(typical, cell_list.CELLS[LOAD_CELL], args.netlist.format(cell=LOAD_CELL),
+                      read_ports(args.netlist.format(cell=LOAD_CELL), cell_list.CELLS[LOAD_CELL]))
+        loads = load_points(_inverter_ff({LOAD_CELL: static_run(runner, setup)}))
+
+    for corner in order:
+        name = corner["name"]
+        results, _ = characterise_corner(runner, corner, cell_names, args.netlist, loads,
+                                         args.rows_per_run)
+        if loads is None:
+            loads = results["loads"]
+        folder = Path(args.out) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+        line = (f"{name}: {runner.runs.get(name, 0)} ngspice runs, "
+                f"{runner.transients.get(name, 0)} transients, {len(cell_names)} cells, "
+                f"{runner.workers} workers, wall {results['wall_s']:.1f} s, "
+                f"ngspice {runner.busy.get(name, 0.0):.1f} s")
+        print(line)
+        with open(folder / "log.txt", "a") as log:
+            log.write(time.strftime("%Y-%m-%d %H:%M:%S ") + line + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except CharError as error:
+        sys.exit(f"characterise: {error}")
