@@ -74,8 +74,8 @@ $(BUILD)/extracted:
 
 $(EXTRACTED): | $(BUILD)/extracted
 
--include mk/char.mk
--include mk/block.mk
+include mk/char.mk
+include mk/block.mk
 
 # ------------------------------------------------------------------- views ---
 # Committed views are copied from build/ here and compared again by sign-off.

@@ -13,14 +13,14 @@ BLOCK         := adder4
 BLOCK_SOURCE  := block/$(BLOCK)
 BLOCK_DIR     := $(BUILD)/$(BLOCK)
 BLOCK_TECH    ?= $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
-BLOCK_LEFS    ?= lef/spl13hv_site.lef lef/spl13hv.lef
+BLOCK_LEFS    ?= $(BUILD)/lef/spl13hv_site.lef $(BUILD)/lef/spl13hv.lef
 BLOCK_MAP     ?= $(KIT_ROOT)/libs.tech/klayout/tech/sg13g2.map
 BLOCK_LIBERTY ?= $(BUILD)/lib/spl13hv_typ_3p30V_25C.lib
-BLOCK_CELLS   := $(shell $(PYTHON) -c 'from spl.cells import CELLS; print(*CELLS)')
+BLOCK_CELLS   := $(or $(CELLS),$(shell $(PYTHON) -c 'from spl.cells import CELLS; print(*CELLS)'))
 BLOCK_GDS     := $(BLOCK_CELLS:%=$(BUILD)/gds/%.gds)
 
-XSCHEM_RC     := $(KIT_ROOT)/libs.tech/xschem/xschemrc
-XSCHEM_TCL    := set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :cells
+BLOCK_XSCHEM  := --rcfile $(KIT_ROOT)/libs.tech/xschem/xschemrc \
+                 --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :cells'
 
 .PHONY: block
 
@@ -28,11 +28,12 @@ block: $(BLOCK_DIR)/$(BLOCK).gds
 
 # ---------------------------------------------------------------- netlist ---
 
-$(BLOCK_DIR)/$(BLOCK).spice: $(BLOCK_SOURCE)/$(BLOCK).sch $(wildcard cells/*/*.sym cells/*/*.sch)
-	@mkdir -p $(BLOCK_DIR)
+$(BLOCK_DIR)/$(BLOCK).spice: $(BLOCK_SOURCE)/$(BLOCK).sch $(wildcard cells/*/*.sym cells/*/*.sch) | $(PREREQ)
+	@mkdir -p $(BLOCK_DIR) $(HOME)/.xschem
 	rm -f $@
-	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
-	    --tcl '$(XSCHEM_TCL)' -o $(BLOCK_DIR) -N $(BLOCK).spice $<
+	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x $(BLOCK_XSCHEM) \
+	    -o $(BLOCK_DIR) -N $(BLOCK).spice $< > $(BLOCK_DIR)/xschem.log 2>&1 \
+	    || { cat $(BLOCK_DIR)/xschem.log; exit 1; }
 	test -s $@
 
 $(BLOCK_DIR)/$(BLOCK).v: $(BLOCK_DIR)/$(BLOCK).spice spl/block.py spl/cells.py
@@ -45,7 +46,7 @@ $(BLOCK_DIR)/template.tcl: spl/block.py spl/template.py spl/cells.py
 
 $(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def &: $(BLOCK_SOURCE)/flow.tcl \
 	    $(BLOCK_DIR)/$(BLOCK).v $(BLOCK_DIR)/template.tcl $(BLOCK_LEFS) $(wildcard $(BLOCK_LIBERTY))
-	rm -f $(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def
+	rm -f $(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def $(BLOCK_DIR)/$(BLOCK).gds
 	@start=$$(date +%s%N); \
 	DESIGN=$(BLOCK) OUTPUT_DIR=$(BLOCK_DIR) TECH_LEF=$(BLOCK_TECH) CELL_LEFS="$(BLOCK_LEFS)" \
 	VERILOG=$(BLOCK_DIR)/$(BLOCK).v TEMPLATE_TCL=$(BLOCK_DIR)/template.tcl \

@@ -8,6 +8,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -28,11 +29,11 @@ MODELS   = KIT / "models" / "cornerMOShv.lib"
 OSDI     = KIT / "osdi"
 SET_RC   = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "setRC.tcl"
 
-# ---------------------------------------------------------------- grid ---
+# ------------------------------------------------------------------- grid ---
 
 SLEWS_NS      = (0.05, 0.2, 0.5, 1.0, 2.0, 4.0)    # 20 to 80 %
 SMALL_LOAD_FF = 1.0
-FANOUTS       = (1, 4, 10, 20, 40)                 # INV_RA_X1 inputs, each behind its wire
+FANOUTS       = (1, 4, 10, 20)                     # INV_RA_X1 inputs, each behind its wire
 WIRE_UM       = 100.0
 LOAD_CELL     = "INV_RA_X1"
 
@@ -41,19 +42,25 @@ SLEW_LOW_PCT  = 20
 SLEW_HIGH_PCT = 80
 RAMP_SHARE    = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100
 
-# --------------------------------------------------------------- timing ---
+# ----------------------------------------------------------------- timing ---
 # Every edge gets a window of its ramp plus a settling time that grows with
 # the load. A point whose output has not settled is run again, longer.
 
-START_NS        = 0.1
-SETTLE_NS       = 1.5
-SETTLE_NS_PER_FF = 0.02
+START_NS         = 0.1
+SETTLE_NS        = 1.5
+SETTLE_NS_PER_FF = 0.06
 SETTLE_TOLERANCE = 0.02     # share of the swing
 RETRIES          = 2
-STEP_MIN_NS      = 0.002
-STEP_MAX_NS      = 0.02
+
+# ngspice's error control does not shorten the step at a fast output edge
+# here, so the step is capped at a tenth of the fastest edge expected on the
+# load (an X4 drive) or of the input ramp.
+EDGE_NS          = 0.03
+EDGE_NS_PER_FF   = 0.0025
+STEPS_PER_EDGE   = 10
+STEP_MIN_NS      = 0.001
+STEP_MAX_NS      = 0.05
 CAP_SLEW_NS      = 0.2      # pin capacitance is taken here, on the small load
-OPTIONS          = ""
 
 END_MARK = "@@end"
 
@@ -62,7 +69,7 @@ class CharError(Exception):
     pass
 
 
-# ============================================================== set-up ===
+# ----------------------------------------------------------------- set-up ---
 
 def corners():
     with open(LIMITS, "rb") as handle:
@@ -133,7 +140,7 @@ def read_ports(netlist, cell):
     raise CharError(f"{path} holds no .subckt {cell.name}")
 
 
-# ============================================================ arc plan ===
+# --------------------------------------------------------------- arc plan ---
 
 def states(pins):
     return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
@@ -205,7 +212,7 @@ def slowest(delays):
     return best
 
 
-# =============================================================== decks ===
+# ------------------------------------------------------------------ decks ---
 
 @dataclass
 class Point:
@@ -229,7 +236,8 @@ class Point:
 
     @property
     def step(self):
-        return min(max(self.ramp / 10, STEP_MIN_NS), STEP_MAX_NS)
+        edge = min(self.ramp, EDGE_NS + EDGE_NS_PER_FF * self.load)
+        return min(max(edge / STEPS_PER_EDGE, STEP_MIN_NS), STEP_MAX_NS)
 
 
 def settle_time(load):
@@ -267,7 +275,6 @@ class Setup:
                  f".lib {MODELS} mos_{corner['process']}",
                  f".include {Path(self.netlist).resolve()}",
                  f".temp {corner['temp']}",
-                 f".options {OPTIONS}" if OPTIONS else "*",
                  ".param " + " ".join(f"{name}={value}" for name, value in params.items())]
         for supply, level in self.supplies().items():
             lines.append(f"vsup_{supply} {supply} 0 {level}")
@@ -332,7 +339,7 @@ def deck(setup, title, body):
     return "\n".join(lines) + "\n"
 
 
-# =========================================================== read back ===
+# -------------------------------------------------------------- read back ---
 
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
@@ -364,7 +371,7 @@ def parse_measures(text, names):
     return values
 
 
-# ============================================================== running ===
+# ---------------------------------------------------------------- running ---
 
 class Runner:
     """Worker pool with one run folder per worker and per corner."""
@@ -372,9 +379,11 @@ class Runner:
     def __init__(self, out, workers):
         self.out = Path(out)
         self.workers = workers
+        self.pool = ThreadPoolExecutor(max_workers=workers)
         self.local = threading.local()
         self.counter = itertools.count()
         self.lock = threading.Lock()
+        self.ready = set()
         self.runs = {}
         self.transients = {}
         self.busy = {}
@@ -383,9 +392,12 @@ class Runner:
         if not hasattr(self.local, "index"):
             self.local.index = next(self.counter)
         path = self.out / corner / f"w{self.local.index}"
-        if not path.is_dir():
+        if path not in self.ready:
+            if path.is_dir():
+                shutil.rmtree(path)
             path.mkdir(parents=True)
             (path / ".spiceinit").write_text(spiceinit())
+            self.ready.add(path)
         return path
 
     def run(self, corner, name, text, transients):
@@ -406,11 +418,13 @@ class Runner:
         return result.stdout
 
     def map(self, function, items):
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            return list(pool.map(function, items))
+        return list(self.pool.map(function, items))
+
+    def close(self):
+        self.pool.shutdown()
 
 
-# ======================================================= cell routines ===
+# ---------------------------------------------------------- cell routines ---
 
 def static_run(runner, setup):
     """Leakage in every input state, and pin capacitance over side states."""
@@ -449,6 +463,8 @@ def static_run(runner, setup):
     for index, state in enumerate(states(cell.inputs)):
         power = sum(-level * values[name.lower()]
                     for number, supply, level, name in leakage_names if number == index)
+        if power < 0:
+            raise CharError(f"{cell.name}: negative leakage in state {when_text(state)}")
         leakage.append({"state": state, "when": when_text(state), "pw": power * 1e12})
 
     pins = {}
@@ -481,7 +497,7 @@ def sweep(runner, setup, pin, side, points, leakage, label):
     Returns, per point index, per input edge and output: delay and slew in
     ns and internal energy in fJ.
     """
-    cell, vdd = setup.cell, setup.vdd
+    cell = setup.cell
     edges = output_edges(cell, pin, side)
     results = {}
     pending = dict(points)
@@ -507,8 +523,8 @@ def sweep(runner, setup, pin, side, points, leakage, label):
             return results
         pending = again
 
-    raise CharError(f"{cell.name} {pin} {side}: points {sorted(pending)} did not settle "
-                    f"after {RETRIES} longer runs")
+    raise CharError(f"{cell.name} {pin} {side or ''}: points {sorted(pending)} gave no complete, "
+                    f"settled result after {RETRIES} longer runs")
 
 
 def _state_tag(side):
@@ -539,6 +555,9 @@ def _point_result(setup, pin, side, edges, index, point, values, leakage):
         energy -= leak * window
         rising = [output for output, output_edge in switching.items() if output_edge == "rise"]
         energy -= len(rising) * point.load * 1e-15 * vdd ** 2
+
+        # Outputs that switch on the same edge share its energy equally, so
+        # that their internal power adds up to what the supplies gave.
         share = energy / len(switching) if switching else 0.0
         for output, output_edge in switching.items():
             measured[(edge, output)] = {
@@ -555,9 +574,9 @@ def grid_points(slews, loads):
             for row, slew in enumerate(slews) for column, load in enumerate(loads)}
 
 
-# ============================================================ corner run ===
+# ------------------------------------------------------------- corner run ---
 
-def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run, statics=None):
+def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run):
     """Results of one corner, as the Liberty writer reads them."""
     started = time.perf_counter()
     setups = {}
@@ -567,10 +586,7 @@ def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run
         setups[name] = Setup(corner, cell, path, read_ports(path, cell))
 
     # static runs
-    statics = dict(statics or {})
-    missing = [name for name in cell_names if name not in statics]
-    for name, result in zip(missing, runner.map(lambda name: static_run(runner, setups[name]), missing)):
-        statics[name] = result
+    statics = dict(zip(cell_names, runner.map(lambda name: static_run(runner, setups[name]), cell_names)))
     if loads is None:
         loads = load_points(_inverter_ff(statics))
     points = grid_points(SLEWS_NS, loads)
@@ -579,12 +595,12 @@ def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run
 
     # probe shared conditions
     plans = {name: plan_arcs(setups[name].cell) for name in cell_names}
-    corners_of_grid = {0: points[0], len(points) - 1: points[len(points) - 1]}
+    probe_points = {0: points[0], len(points) - 1: points[len(points) - 1]}
     probes = {(name, arc.input, _state_tag(member)): (name, arc.input, member)
               for name in cell_names for arc in plans[name] if len(arc.members) > 1
               for member in arc.members}
     probe_results = dict(zip(probes, runner.map(
-        lambda job: sweep(runner, setups[job[0]], job[1], job[2], corners_of_grid,
+        lambda job: sweep(runner, setups[job[0]], job[1], job[2], probe_points,
                           leakages[job[0]], "probe"),
         probes.values())))
 
@@ -593,7 +609,7 @@ def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run
     for name in cell_names:
         for arc in plans[name]:
             chosen[(name, arc.output, arc.input, arc.when)] = _candidates(
-                name, arc, probe_results, corners_of_grid)
+                name, arc, probe_results, probe_points)
     grids = {}
     for name, output, pin, when in chosen:
         for member in chosen[(name, output, pin, when)]:
@@ -623,7 +639,7 @@ def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run
     return {"corner": corner, "netlist": netlist, "slews": list(SLEWS_NS), "loads": loads,
             "thresholds": {"delay": DELAY_PCT, "slew_low": SLEW_LOW_PCT, "slew_high": SLEW_HIGH_PCT,
                            "ramp_share": RAMP_SHARE},
-            "cells": cells, "wall_s": wall}, statics
+            "cells": cells, "wall_s": wall}
 
 
 def _inverter_ff(statics):
@@ -676,7 +692,7 @@ def _tables(arc, sweeps, rows, columns):
             "states": [when_text(member) for member in arc.members], **tables}
 
 
-# ================================================================== main ===
+# ------------------------------------------------------------------- main ---
 
 def worker_count(requested=None):
     available = len(os.sched_getaffinity(0))
@@ -716,7 +732,14 @@ def main(argv=None):
     typical = typical_corner()
     order = sorted(wanted, key=lambda corner: corner["name"] != typical["name"])
     runner = Runner(args.out, worker_count(args.jobs))
+    try:
+        run_corners(runner, order, typical, cell_names, args)
+    finally:
+        runner.close()
+    return 0
 
+
+def run_corners(runner, order, typical, cell_names, args):
     # loads come from the typical corner's inverter input
     loads = None
     if order[0]["name"] != typical["name"]:
@@ -726,8 +749,8 @@ def main(argv=None):
 
     for corner in order:
         name = corner["name"]
-        results, _ = characterise_corner(runner, corner, cell_names, args.netlist, loads,
-                                         args.rows_per_run)
+        results = characterise_corner(runner, corner, cell_names, args.netlist, loads,
+                                      args.rows_per_run)
         if loads is None:
             loads = results["loads"]
         folder = Path(args.out) / name
@@ -736,11 +759,10 @@ def main(argv=None):
         line = (f"{name}: {runner.runs.get(name, 0)} ngspice runs, "
                 f"{runner.transients.get(name, 0)} transients, {len(cell_names)} cells, "
                 f"{runner.workers} workers, wall {results['wall_s']:.1f} s, "
-                f"ngspice {runner.busy.get(name, 0.0):.1f} s")
+                f"ngspice busy {runner.busy.get(name, 0.0):.1f} s")
         print(line)
         with open(folder / "log.txt", "a") as log:
             log.write(time.strftime("%Y-%m-%d %H:%M:%S ") + line + "\n")
-    return 0
 
 
 if __name__ == "__main__":

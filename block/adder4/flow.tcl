@@ -84,8 +84,9 @@ set sites       [expr {int(ceil($core_target / ($rows * $row_height) / $site_wid
 set core_width  [expr {$sites * $site_width}]
 set core_height [expr {$rows * $row_height}]
 
-# The core corner sits on a site and on a Metal1 track, so that cell pins
-# fall on the pin tracks and rails on the rail tracks.
+# The core corner is put on whole sites and whole rows from the die origin,
+# where initialize_floorplan would snap it anyway, so that cell pins fall
+# on the pin tracks and rails on Metal1 tracks.
 set margin_x    [expr {ceil($core_margin / $site_width - 1e-9) * $site_width}]
 set margin_y    [expr {ceil($core_margin / $row_height - 1e-9) * $row_height}]
 
@@ -113,7 +114,8 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 # -------------------------------------------------------------- tap cells ---
 
 # Tapcell staggers its taps between rows, so taps in one row are twice
-# the distance apart.
+# the distance apart. One tap width is taken off to leave room for the
+# rounding to sites.
 tapcell -tapcell_master $tap_cell -endcap_master $tap_cell \
         -distance [expr {$tap_pitch_max / 2.0 - $tap_width}]
 

@@ -49,7 +49,7 @@ def build():
     cell.m1(mnh.right - 0.08, 0.505, x_jumper + 0.105, 0.795)
     cell.via1(x_jumper, 0.65)
     cell.via1(x_jumper, 3.65)
-    cell.m1(x_jumper - 0.105, 3.545, mpk.right + 0.08, 3.755)
+    cell.m1(x_jumper - 0.105, 3.545, mpk.right + 0.08, L.T.HEIGHT)
     cell.m2(x_jumper - 0.10, 0.505, x_jumper + 0.10, 3.745)
 
     # -------------------------------------------------------------- gates ---

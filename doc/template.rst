@@ -1,0 +1,63 @@
+==============================
+spl13hv row template and cells
+==============================
+
+1. Template
+===========
+
+The row template is the one of the plan, unchanged, and every number lives in ``spl/template.py``. Cells are 4.20 um high (ten Metal1 tracks of 0.42 um) and a whole number of 0.48 um sites wide, on the site ``spl13hv_site``. The VDD and VSS rails are Metal1, 0.44 um wide, centred on the top and bottom edges. Signal pins are vertical Metal2, 0.20 um wide, centred on a pin track at x = 0.24 + 0.48 k, and 1.08 um long on the cells drawn so far, so each crosses three Metal3 tracks.
+
+The bands of the template are listed below with the rule that sets each edge.
+
+========================  ==================  ===========================
+item                      y (um)              set by
+========================  ==================  ===========================
+NMOS Activ                0.40 to 1.20        M1.b to the rail, NW.d1
+NWell                     1.82 to 4.51        NW.d1, NW.c1 in a lone row
+PMOS Activ                2.44 to 3.80        NW.c1, pSD.i1
+pSD                       1.82 to 4.20        pSD.i1, pSD.j1
+ThickGateOx               cell box            TGO.a from the neighbours
+========================  ==================  ===========================
+
+The template's numbers were held by the ``spl/lef.py`` check on every cell before its LEF is written, and by sign-off's ``drc`` and ``abutment`` checks (``signoff run signoff/spl13hv.toml --only drc,abutment`` on the three cells, both passed).
+
+2. Numbers set while drawing
+============================
+
+The numbers below were not in the plan and were set from a DRC run of the kit's KLayout deck on the drawn cells.
+
+==============================  =========  ==========================================================
+number                          value      rule or run that set it
+==============================  =========  ==========================================================
+gate to gate across a shared    0.38 um    Cnt.f on both sides of the 0.16 um contact; at 0.34 um the
+source or drain                            PCells' contacts merged into a bar (CntB.a1, CntB.f)
+TAP width                       4 sites    NW.e1 holds the NWell tie 0.62 um inside the TAP's own NWell
+                                           on both sides, and the contacted tie needs 0.30 um of Activ
+TAP pSD over the NWell tie      hole       closed 0.35 um below the top edge; a hole open to the edge
+                                           broke pSD.a at a TAP to TAP junction of flipped rows in the
+                                           abutment check
+INV_RA_X1 width                 10 sites   the keeper (0.30/1.00 um) cannot share its source with the
+                                           1.00 um output PMOS, because the narrow device's gate end
+                                           would face the wide diffusion (Gat.d)
+==============================  =========  ==========================================================
+
+3. INV_RA_X1
+============
+
+INV_RA_X1 drives A onto an input inverter (A to AN) and onto the gate of the pass device MNH, whose drain is VDD. AN drives the pass device MNL from VSS. The pass node X feeds the output inverter, and the keeper MPK (0.30/1.00 um) pulls X from the pass high level up to VDD once Y is low.
+
+The device sizes are listed below.
+
+======  ===========  ===============  =================
+device  type         W/L (um)         role
+======  ===========  ===============  =================
+MN1     sg13_hv_nmos 0.60/0.45        input inverter
+MP1     sg13_hv_pmos 0.80/0.40        input inverter
+MNH     sg13_hv_nmos 0.60/0.45        pass device, VDD
+MNL     sg13_hv_nmos 0.60/0.45        pass device, VSS
+MN2     sg13_hv_nmos 0.80/0.45        output inverter
+MP2     sg13_hv_pmos 1.00/0.40        output inverter
+MPK     sg13_hv_pmos 0.30/1.00        keeper
+======  ===========  ===============  =================
+
+Inside the cell, the drain of MNH reaches the VDD rail through a Metal2 jumper on pin track 6, so that the X and Y lanes can cross the cell in Metal1. The LEF covers the jumper with an obstruction, so pin tracks 1 (A) and 9 (Y) are the cell's only Metal2 access.

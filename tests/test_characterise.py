@@ -1,0 +1,257 @@
+# ------------------------------------------------------------------------------
+# test_characterise.py    Arc plan, read-back and one ngspice point
+# ------------------------------------------------------------------------------
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from spl import characterise as ch
+from spl.cells import CELLS, Cell
+
+CASES   = Path(__file__).resolve().parent / "cases" / "char"
+NETLIST = CASES / "INV_RA_X1.spice"
+POINT   = (CASES / "point.log").read_text()
+NAMES   = [f"{kind}{edge}_{what}_0" for edge in (1, 2)
+           for kind, what in (("d", "y"), ("s", "y"), ("v", "y"), ("q", "vdd"), ("q", "in"))]
+LEAKAGE = {"!A": 1.0, "A": 2.0}
+
+
+class Canned:
+    """Stands in for the worker pool and answers every run with one text."""
+
+    def __init__(self, text):
+        self.text = text
+        self.calls = 0
+
+    def run(self, corner, name, deck, transients):
+        self.calls += 1
+        return self.text
+
+
+def inverter_setup(netlist=NETLIST):
+    cell = CELLS["INV_RA_X1"]
+    return ch.Setup(ch.typical_corner(), cell, str(netlist), ch.read_ports(netlist, cell))
+
+
+def one_point(load=1.0):
+    return {0: ch.Point(0.2, load, ch.settle_time(load))}
+
+
+# -------------------------------------------------------------- read-back ---
+
+def test_measures_read_back():
+    values = ch.parse_measures(POINT, NAMES)
+    assert values["d1_y_0"] == pytest.approx(1.518390e-10)
+    assert values["q2_in_0"] == pytest.approx(1.34736e-14)
+
+
+def test_truncated_output_fails():
+    with pytest.raises(ch.CharError, match="truncated"):
+        ch.parse_measures(POINT.split("d2_y_0")[0], NAMES)
+
+
+@pytest.mark.parametrize("word", ["garbage", "nan", "inf", "1.5e-10x", "-"])
+def test_garbled_value_fails(word):
+    with pytest.raises(ch.CharError, match="d1_y_0"):
+        ch.parse_measures(POINT.replace("1.518390e-10", word), NAMES)
+
+
+def test_repeated_value_fails():
+    line = next(line for line in POINT.splitlines() if line.startswith("s1_y_0"))
+    with pytest.raises(ch.CharError, match="twice"):
+        ch.parse_measures(POINT.replace(line, line + "\n" + line), NAMES)
+
+
+def test_point_reads_as_delay_slew_and_energy():
+    result = ch.sweep(Canned(POINT), inverter_setup(), "A", {}, one_point(), LEAKAGE, "grid")[0]
+    fall, rise = result[(1, "Y")], result[(2, "Y")]
+    assert (fall["edge"], rise["edge"]) == ("fall", "rise")
+    assert fall["delay"] == pytest.approx(0.151839)
+    assert rise["slew"] == pytest.approx(0.04740812)
+    assert fall["energy"] == pytest.approx(3.3 * 2.83690e-14 * 1e15, rel=1e-3)
+    assert rise["energy"] == pytest.approx(3.3 * 3.25827e-14 * 1e15 - 1.0 * 3.3 ** 2, rel=1e-3)
+
+
+def test_failed_measure_is_an_error_after_retries():
+    line = next(line for line in POINT.splitlines() if line.startswith("d2_y_0"))
+    failed = POINT.replace(line, "Error: measure  d2_y_0  (TARG) : out of interval\n"
+                                 " meas tran d2_y_0 ... failed!")
+    runner = Canned(failed)
+    with pytest.raises(ch.CharError, match="no complete"):
+        ch.sweep(runner, inverter_setup(), "A", {}, one_point(), LEAKAGE, "grid")
+    assert runner.calls == ch.RETRIES + 1
+
+
+def test_unsettled_output_is_an_error_after_retries():
+    unsettled = POINT.replace("v2_y_0              =  3.300000e+00", "v2_y_0 = 2.9")
+    with pytest.raises(ch.CharError, match="settled"):
+        ch.sweep(Canned(unsettled), inverter_setup(), "A", {}, one_point(), LEAKAGE, "grid")
+
+
+def test_static_run_without_leakage_fails():
+    with pytest.raises(ch.CharError, match="no value for lk0_vdd"):
+        ch.static_run(Canned(POINT.replace("_0 ", "_A_0 ")), inverter_setup())
+
+
+# --------------------------------------------------------------- netlists ---
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ch.CharError, match="missing"):
+        ch.read_ports(tmp_path / "INV_RA_X1.spice", CELLS["INV_RA_X1"])
+    with pytest.raises(ch.CharError, match="missing"):
+        ch.main(["--netlist", str(tmp_path / "{cell}.spice"), "--out", str(tmp_path / "char")])
+
+
+def test_netlist_without_a_pin_fails(tmp_path):
+    netlist = tmp_path / "INV_RA_X1.spice"
+    netlist.write_text(NETLIST.read_text().replace(".subckt INV_RA_X1 A Y VDD VSS",
+                                                   ".subckt INV_RA_X1 A VDD VSS"))
+    with pytest.raises(ch.CharError, match="lacks"):
+        ch.read_ports(netlist, CELLS["INV_RA_X1"])
+
+
+def test_ports_follow_continuation_lines(tmp_path):
+    netlist = tmp_path / "INV_RA_X1.spice"
+    netlist.write_text(".subckt INV_RA_X1 Y\n+ A VSS\n+ VDD\n.ends\n")
+    assert ch.read_ports(netlist, CELLS["INV_RA_X1"]) == ["Y", "A", "VSS", "VDD"]
+
+
+# ------------------------------------------------------------ side states ---
+
+def test_inverter_has_one_arc():
+    arcs = ch.plan_arcs(CELLS["INV_RA_X1"])
+    assert [(arc.input, arc.when, arc.sense, arc.members) for arc in arcs] == \
+        [("A", "", "negative_unate", [{}])]
+
+
+def test_states_that_keep_their_sense_share_a_when():
+    mux = Cell("MUX_T", sites=1, inputs=("A0", "A1", "S"), outputs={"Y": "(A0 & !S) | (A1 & S)"})
+    arcs = {(arc.input, arc.when): arc for arc in ch.plan_arcs(mux)}
+    assert arcs[("A0", "!S")].members == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    assert arcs[("S", "!A0 & A1")].sense == "positive_unate"
+    assert arcs[("S", "A0 & !A1")].sense == "negative_unate"
+    assert len(arcs) == 4
+
+
+def test_each_sense_gets_its_own_when():
+    xor = Cell("XOR_T", sites=1, inputs=("A", "B"), outputs={"Y": "A ^ B"})
+    arcs = [(arc.input, arc.when, arc.sense) for arc in ch.plan_arcs(xor)]
+    assert ("A", "!B", "positive_unate") in arcs and ("A", "B", "negative_unate") in arcs
+    assert len(arcs) == 4
+
+
+@pytest.mark.parametrize("delays", [{"0": 1.0, "1": 2.0}, {"1": 2.0, "0": 1.0}])
+def test_slowest_is_picked_in_either_order(delays):
+    assert ch.slowest(delays) == "1"
+
+
+def test_slowest_refuses_a_missing_delay():
+    with pytest.raises(ch.CharError):
+        ch.slowest({"0": 1.0, "1": float("nan")})
+    with pytest.raises(ch.CharError):
+        ch.slowest({})
+
+
+def measured(rise_delay, fall_delay, label):
+    return {0: {(1, "Y"): {"edge": "rise", "delay": rise_delay, "slew": label, "energy": label},
+                (2, "Y"): {"edge": "fall", "delay": fall_delay, "slew": label, "energy": label}}}
+
+
+@pytest.mark.parametrize("order", [("0", "1"), ("1", "0")])
+def test_tables_take_each_edge_from_its_slowest_state(order):
+    members = [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    arc = ch.Arc("Y", "A0", "!S", "positive_unate", members)
+    sweeps = {"0": measured(0.3, 0.9, 10.0), "1": measured(0.5, 0.4, 20.0)}
+    tables = ch._tables(arc, {tag: sweeps[tag] for tag in order}, 1, 1)
+    assert tables["cell_rise"] == [[0.5]] and tables["rise_transition"] == [[20.0]]
+    assert tables["cell_fall"] == [[0.9]] and tables["fall_power"] == [[10.0]]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_probes_keep_every_state_that_is_slowest_somewhere(order):
+    members = [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    arc = ch.Arc("Y", "A0", "!S", "positive_unate", [members[index] for index in order])
+    probes = {("MUX_T", "A0", "00"): {0: measured(0.3, 0.9, 0)[0], 5: measured(0.3, 0.9, 0)[0]},
+              ("MUX_T", "A0", "10"): {0: measured(0.5, 0.4, 0)[0], 5: measured(0.2, 0.1, 0)[0]}}
+    chosen = ch._candidates("MUX_T", arc, probes, {0: None, 5: None})
+    assert sorted(ch._state_tag(member) for member in chosen) == ["00", "10"]
+    probes[("MUX_T", "A0", "10")][0] = measured(0.1, 0.1, 0)[0]
+    assert ch._candidates("MUX_T", arc, probes, {0: None, 5: None}) == [members[0]]
+
+
+# ---------------------------------------------------------------- ngspice ---
+
+def test_sweep_agrees_with_a_plain_deck(tmp_path):
+    setup = inverter_setup()
+    runner = ch.Runner(tmp_path / "char", 1)
+    try:
+        result = ch.sweep(runner, setup, "A", {}, one_point(20.0), {"!A": 0.0, "A": 0.0}, "grid")[0]
+    finally:
+        runner.close()
+
+    vdd = setup.vdd
+    ramp = 0.2 / ch.RAMP_SHARE
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(ch.spiceinit())
+    (folder / "plain.sp").write_text(f"""* plain inverter deck
+.lib {ch.MODELS} mos_{setup.corner['process']}
+.include {NETLIST}
+.temp {setup.corner['temp']}
+vdd VDD 0 {vdd}
+vss VSS 0 0
+va A 0 pulse(0 {vdd} 1n {ramp}n {ramp}n 5n 40n)
+x1 A Y VDD VSS INV_RA_X1
+cl Y 0 20f
+.control
+tran 1p 14n
+meas tran fall trig v(A) val={vdd / 2} rise=1 targ v(Y) val={vdd / 2} fall=1
+meas tran rise trig v(A) val={vdd / 2} fall=1 targ v(Y) val={vdd / 2} rise=1
+meas tran edge trig v(Y) val={vdd * 0.2} rise=1 targ v(Y) val={vdd * 0.8} rise=1
+echo {ch.END_MARK}
+.endc
+.end
+""")
+    output = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**ch.os.environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
+    plain = ch.parse_measures(output, ["fall", "rise", "edge"])
+    assert result[(1, "Y")]["delay"] == pytest.approx(plain["fall"] * 1e9, rel=0.01)
+    assert result[(2, "Y")]["delay"] == pytest.approx(plain["rise"] * 1e9, rel=0.01)
+    assert result[(2, "Y")]["slew"] == pytest.approx(plain["edge"] * 1e9, rel=0.01)
+
+
+def test_shared_when_keeps_the_slowest_state_at_every_point(tmp_path, monkeypatch):
+    mux = Cell("MUX_T", sites=1, inputs=("A0", "A1", "S"),
+               outputs={"Y": "(A0 & !S) | (A1 & S)", "YN": "!((A0 & !S) | (A1 & S))"})
+    monkeypatch.setitem(ch.cell_list.CELLS, "MUX_T", mux)
+    monkeypatch.setattr(ch, "SLEWS_NS", (0.2, 1.0))
+    corner = ch.typical_corner()
+    loads = [2.0, 20.0]
+    runner = ch.Runner(tmp_path, 2)
+    try:
+        results = ch.characterise_corner(runner, corner, ["MUX_T"], str(CASES / "{cell}.spice"), loads, 0)
+        arcs = {(arc["output"], arc["input"], arc["when"]): arc for arc in results["cells"]["MUX_T"]["arcs"]}
+        assert len(arcs) == 8
+        arc = arcs[("Y", "A0", "!S")]
+        assert arc["sense"] == "positive_unate" and arc["states"] == ["!A1 & !S", "A1 & !S"]
+
+        setup = ch.Setup(corner, mux, str(CASES / "MUX_T.spice"), ch.read_ports(CASES / "MUX_T.spice", mux))
+        leakage = {item["when"]: item["pw"] for item in results["cells"]["MUX_T"]["leakage"]}
+        points = ch.grid_points(ch.SLEWS_NS, loads)
+        each = [ch.sweep(runner, setup, "A0", state, points, leakage, "check")
+                for state in ({"A1": 0, "S": 0}, {"A1": 1, "S": 0})]
+    finally:
+        runner.close()
+
+    for index in points:
+        row, column = divmod(index, len(loads))
+        for edge, kind in ((1, "cell_rise"), (2, "cell_fall")):
+            slowest = max(sweep[index][(edge, "Y")]["delay"] for sweep in each)
+            assert arc[kind][row][column] == pytest.approx(slowest, rel=0.002)
+
+    # Y and YN switch on the same edges and share their energy
+    complement = arcs[("YN", "A0", "!S")]
+    assert complement["sense"] == "negative_unate"
+    assert complement["fall_power"][0][0] == pytest.approx(arc["rise_power"][0][0], rel=0.05)
