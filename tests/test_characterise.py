@@ -12,7 +12,7 @@ from spl.cells import CELLS, Cell
 
 CASES   = Path(__file__).resolve().parent / "cases" / "char"
 NETLIST = CASES / "INV_RA_X1.spice"
-POINT   = (CASES / "point.log").read_text()
+POINT   = (CASES / "point.out").read_text()
 NAMES   = [f"{kind}{edge}_{what}_0" for edge in (1, 2)
            for kind, what in (("d", "y"), ("s", "y"), ("v", "y"), ("q", "vdd"), ("q", "in"))]
 LEAKAGE = {"!A": 1.0, "A": 2.0}
