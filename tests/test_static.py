@@ -172,13 +172,13 @@ def keeperless(netlist, tmp_path_factory):
 # ------------------------------------------------------------------ tests ---
 
 def test_figure_read():
-    assert figure((CASES / "good.log").read_text(), CELL) == pytest.approx(3.44307e6)
+    assert figure((CASES / "good.out").read_text(), CELL) == pytest.approx(3.44307e6)
 
 
 @pytest.mark.parametrize("case", ["failed_measure", "garbled", "missing", "twice"])
 def test_figure_refused(case):
     with pytest.raises(BenchOutputError):
-        figure((CASES / f"{case}.log").read_text(), CELL)
+        figure((CASES / f"{case}.out").read_text(), CELL)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
