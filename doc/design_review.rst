@@ -72,8 +72,9 @@ change made to the plan and the check that covers it.
        Power and study rows run at the typical corner only, with that reason
        in the row.
      - CI wall time and the run count of each step, reported for every issue
-       (section 4 for this issue). A measured 2-core run in step 2. The fast
-       corner in step 7 (row ``release1:corner:fast_3p60V_m40C``).
+       (section 4 for this issue, with a 2-core run). The grid is sized from
+       these runs in step 2. The fast corner in step 7 (row
+       ``release1:corner:fast_3p60V_m40C``).
    * - 2
      - Two-supply chain, bit 1, with a1 = 1, b1 = 0 and c1 = 1. Both carry
        stages were non-inverting, because CI passed two inverters, yet the
@@ -201,27 +202,65 @@ have no input.
 4. Coverage in the first issue
 ==============================
 
-The first issue covers the items below with runs of its own. Values shown as
-(run pending) are entered from the CI run of the first issue.
+The first issue covers the items below with runs of its own. The CI figures
+come from ``.ci/run`` on clean clones of main, once on the machine's 8 cores
+and once under ``taskset -c 0,1``, each with an empty HOME.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 36 30
+   :widths: 30 40 30
 
    * - Item
      - Check or run
      - Result
    * - Restoring PMOS removed from INV_RA_X1
-     - Fault ``tests/faults/keeper_removed.patch`` under sign-off's
-       ``faults`` check, which must turn ``spec:static_INV_RA_X1`` from pass
+     - Fault ``tests/faults/keeper_removed.patch`` under the ``faults`` check
+       of ``signoff run``, which must turn ``spec:static_INV_RA_X1`` from pass
        to fail
-     - (run pending)
+     - caught: 3.50 uA at typ_3p30V_25C and 2.68 uA at slow_3p00V_125C, against
+       0.79 pA and 45.7 pA for the clean cell and a bound of 50,000 pA
+   * - Static bench against a second simulation
+     - ``tests/test_static.py``: the bench on a netlist without the keeper,
+       against an operating point with the restoring inverter's input forced
+       to the pass high level
+     - ratio 1.14 at typ_3p30V_25C and 1.25 at slow_3p00V_125C, within the
+       test's 0.75 to 1.33
    * - CI wall time, 8 cores
-     - CI run of the first issue
-     - (run pending)
-   * - Run count and wall time of each step
-     - CI run of the first issue
-     - (run pending)
+     - ``.ci/run``
+     - 62 s
    * - CI wall time, 2 cores
-     - Measured 2-core run, step 2
-     - not run in the first issue
+     - ``taskset -c 0,1 bash .ci/run``
+     - 83 s
+
+The steps of the two CI runs took the times below. Characterisation ran two
+ngspice processes (31 transients) at each corner, one for the arc of
+INV_RA_X1 and one for its pin capacitance and leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 15 15
+
+   * - Step
+     - Runs
+     - 8 cores (s)
+     - 2 cores (s)
+   * - views
+     - 3 xschem netlists, 3 KLayout layouts, LEF, 3 ``signoff extract``
+     - 14.9
+     - 14.3
+   * - liberty
+     - 2 ngspice runs at each of 2 corners, Liberty and Verilog
+     - 10.8
+     - 11.9
+   * - block
+     - xschem, one OpenROAD flow, one KLayout GDS merge
+     - 1.8
+     - 1.8
+   * - unit
+     - 88 pytest tests
+     - 16.6
+     - 18.2
+   * - signoff
+     - ``signoff run signoff/spl13hv.toml``, whole
+     - 17.5
+     - 36.0
