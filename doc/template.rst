@@ -19,7 +19,7 @@ pSD                       1.82 to 4.20        pSD.i1, pSD.j1
 ThickGateOx               cell box            TGO.a from the neighbours
 ========================  ==================  ===========================
 
-The template's numbers were held by the ``spl/lef.py`` check on every cell before its LEF is written, and by sign-off's ``drc`` and ``abutment`` checks (``signoff run signoff/spl13hv.toml --only drc,abutment`` on the three cells, both passed).
+Before its LEF is written, every cell is held to these numbers by ``spl/lef.py``, which stops on a pin, rail or band edge off the template. Sign-off's ``drc`` and ``abutment`` checks passed on the three cells in every run of this issue.
 
 2. Numbers set while drawing
 ============================
@@ -36,9 +36,9 @@ TAP width                       4 sites    NW.e1 holds the NWell tie 0.62 um ins
 TAP pSD over the NWell tie      hole       closed 0.35 um below the top edge; a hole open to the edge
                                            broke pSD.a at a TAP to TAP junction of flipped rows in the
                                            abutment check
-INV_RA_X1 width                 10 sites   the keeper (0.30/1.00 um) cannot share its source with the
-                                           1.00 um output PMOS, because the narrow device's gate end
-                                           would face the wide diffusion (Gat.d)
+INV_RA_X1 width                 10 sites   the four NMOS need two diffusions (VSS has three devices),
+                                           4.13 um of Activ with Act.b between them, and 0.135 um at
+                                           each side, over the 4.32 um of 9 sites
 ==============================  =========  ==========================================================
 
 3. INV_RA_X1
@@ -60,4 +60,17 @@ MP2     sg13_hv_pmos 1.00/0.40        output inverter
 MPK     sg13_hv_pmos 0.30/1.00        keeper
 ======  ===========  ===============  =================
 
-Inside the cell, the drain of MNH reaches the VDD rail through a Metal2 jumper on pin track 6, so that the X and Y lanes can cross the cell in Metal1. The LEF covers the jumper with an obstruction, so pin tracks 1 (A) and 9 (Y) are the cell's only Metal2 access.
+Inside the cell, the drain of MNH reaches the VDD rail through a Metal2 jumper on pin track 6, so that the X and Y lanes can cross the cell in Metal1. The jumper lands on a Metal1 pad of its own that joins the rail, so the pass device keeps its supply whatever the keeper's drawing. The LEF covers the jumper with an obstruction, so pin tracks 1 (A) and 9 (Y) are the cell's only Metal2 access. The keeper cannot share its source with the 1.00 um output PMOS, because the narrow device's gate end would face the wide diffusion (Gat.d), so the PMOS row holds three diffusions.
+
+The figures below were measured on the netlist that ``signoff extract`` writes. Delays are at typ_3p30V_25C with a 0.2 ns input slew (20 % to 80 %) into 10 fF, from a plain ngspice transient with a 1 ps step. The input capacitance and leakage are those of the Liberty files that ``make liberty`` wrote, and the static current is the figure of the spec row ``static_INV_RA_X1`` in ``signoff run``.
+
+==============================  ===============  =================
+figure                          typ_3p30V_25C    slow_3p00V_125C
+==============================  ===============  =================
+area                            20.16 um2        20.16 um2
+delay A to Y, Y rising          263 ps
+delay A to Y, Y falling         300 ps
+input capacitance of A          4.08 fF          3.98 fF
+leakage, A low and A high       0.89, 1.21 pW    69, 138 pW
+static current, A high          0.79 pA          45.7 pA
+==============================  ===============  =================
