@@ -4,7 +4,6 @@
 # Coordinates are in um, with the cell's lower left corner at the origin.
 
 import os
-import sys
 
 import klayout.db as db
 
@@ -109,12 +108,11 @@ class CellLayout:
         return self._device("pmos", "pmosHV", x, y, w, l)
 
     def after(self, previous, w, l=None):
-        """A device sharing the right source or drain of `previous`."""
-        l = l or (R.NMOS_L if previous.kind == "nmos" else R.PMOS_L)
+        """A device of the same kind sharing the right source or drain of `previous`."""
         x = previous.gate[1] + Device.SHARED - Device.SD
         if previous.kind == "nmos":
-            return self.nmos(x, w, l, top=previous.y + previous.w > T.NMOS_TOP - 1e-9 and previous.y > T.NMOS_BOTTOM)
-        return self.pmos(x, w, l)
+            return self.nmos(x, w, l or R.NMOS_L)
+        return self.pmos(x, w, l or R.PMOS_L)
 
     def _device(self, kind, pcell, x, y, w, l):
         limit = R.NMOS_W_MAX if kind == "nmos" else R.PMOS_W_MAX
@@ -188,12 +186,12 @@ class CellLayout:
                 child.shapes(self.layer[name]).clear()
         self.cell.flatten(True)
         self._template()
-        for layer in self.layer.values():
-            region = db.Region(self.cell.shapes(layer))
-            if layer in (self.layer["Metal2.text"], self.layer["Metal1.text"]):
+        for name, layer in self.layer.items():
+            if name.endswith(".text"):
                 continue
+            region = db.Region(self.cell.shapes(layer)).merged()
             self.cell.shapes(layer).clear()
-            self.cell.shapes(layer).insert(region.merged())
+            self.cell.shapes(layer).insert(region)
         self.layout.cleanup()
 
     def _template(self):
