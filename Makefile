@@ -19,11 +19,13 @@ NETLISTS     := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED    := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all netlists gds lef extracted views test unit signoff prerequisites clean
+.PHONY: all cells netlists gds lef extracted views test unit signoff prerequisites clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: netlists gds lef extracted liberty verilog block
+all: cells liberty verilog block
+
+cells: netlists gds lef extracted
 
 prerequisites: $(PREREQ)
 
@@ -93,14 +95,14 @@ STEP := tools/step.sh
 
 test: $(PREREQ)
 	@status=0; \
-	$(STEP) views  $(MAKE) --no-print-directory netlists gds lef extracted || status=1; \
+	$(STEP) cells  $(MAKE) --no-print-directory cells                     || status=1; \
 	$(STEP) liberty $(MAKE) --no-print-directory liberty verilog          || status=1; \
 	$(STEP) block  $(MAKE) --no-print-directory block                     || status=1; \
 	$(STEP) unit   $(PYTHON) -m pytest -q tests                           || status=1; \
 	$(STEP) signoff signoff run $(CONFIG)                                 || status=1; \
 	exit $$status
 
-unit: | $(PREREQ)
+unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

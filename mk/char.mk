@@ -32,13 +32,14 @@ verilog: $(CHAR_VERILOG)
 # ----------------------------------------------------------- characterise ---
 
 $(CHAR_RESULTS) &: $(CHAR_CELLS:%=$(NETLIST)/%.spice) $(CHAR_STAMP) \
-	    spl/characterise.py spl/liberty.py spl/cells.py signoff/spl13hv.limits.toml
+	    spl/characterise.py spl/arcs.py spl/ngspice.py spl/corners.py spl/functions.py \
+	    spl/cells.py signoff/spl13hv.limits.toml
 	$(CHAR) --netlist '$(NETLIST)/{cell}.spice' --out $(CHAR_DIR)
 
 # ------------------------------------------------------------------ views ---
 
-$(BUILD)/lib/spl13hv_%.lib: $(CHAR_DIR)/%/results.json spl/liberty.py spl/cells.py spl/template.py
+$(BUILD)/lib/spl13hv_%.lib: $(CHAR_DIR)/%/results.json spl/liberty.py spl/corners.py spl/cells.py spl/template.py
 	$(PYTHON) -m spl.liberty --corner $* --char $(CHAR_DIR) --out $@
 
-$(CHAR_VERILOG): $(BUILD)/lib/spl13hv_$(CHAR_TYPICAL).lib spl/verilog.py spl/liberty.py spl/cells.py
+$(CHAR_VERILOG): $(BUILD)/lib/spl13hv_$(CHAR_TYPICAL).lib spl/verilog.py spl/liberty.py spl/functions.py spl/cells.py
 	$(PYTHON) -m spl.verilog --lib $< --out $@

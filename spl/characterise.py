@@ -3,31 +3,21 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import itertools
 import json
-import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-import threading
 import time
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from spl import cells as cell_list
-from spl.liberty import evaluate, parse_function, supply_level, when_text
+from spl.arcs import ArcError, output_edges, plan_arcs, slowest, states
+from spl.corners import CornerError, corner_by_name, corners, supply_level, typical_corner
+from spl.functions import FunctionError, when_text
+from spl.ngspice import END_MARK, MODELS, Runner, SpiceError, parse_measures, worker_count
 
-ROOT     = Path(__file__).resolve().parents[1]
-LIMITS   = ROOT / "signoff" / "spl13hv.limits.toml"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT      = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
-MODELS   = KIT / "models" / "cornerMOShv.lib"
-OSDI     = KIT / "osdi"
-SET_RC   = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "setRC.tcl"
+SET_RC = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "setRC.tcl"
 
 # ------------------------------------------------------------------- grid ---
 
@@ -62,37 +52,12 @@ STEP_MIN_NS      = 0.001
 STEP_MAX_NS      = 0.05
 CAP_SLEW_NS      = 0.2      # pin capacitance is taken here, on the small load
 
-END_MARK = "@@end"
-
 
 class CharError(Exception):
     pass
 
 
 # ----------------------------------------------------------------- set-up ---
-
-def corners():
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    found = limits.get("corner", [])
-    if not found:
-        raise CharError(f"{LIMITS} lists no corner")
-    return found
-
-
-def corner_by_name(name):
-    for corner in corners():
-        if corner["name"] == name:
-            return corner
-    raise CharError(f"no corner {name} in {LIMITS}")
-
-
-def typical_corner():
-    found = [corner for corner in corners() if corner["process"] == "tt"]
-    if len(found) != 1:
-        raise CharError(f"{LIMITS} must hold exactly one tt corner")
-    return found[0]
-
 
 def wire_ff():
     """Capacitance of the load wire, from the flow's Metal2 value in pF/um."""
@@ -107,15 +72,6 @@ def wire_ff():
 def load_points(inverter_ff):
     unit = inverter_ff + wire_ff()
     return [SMALL_LOAD_FF] + [round(count * unit, 2) for count in FANOUTS]
-
-
-def spiceinit():
-    libraries = sorted(OSDI.glob("*.osdi"))
-    if not libraries:
-        raise CharError(f"no .osdi file in {OSDI}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {library}" for library in libraries]
-    return "\n".join(lines) + "\n"
 
 
 def read_ports(netlist, cell):
@@ -138,78 +94,6 @@ def read_ports(netlist, cell):
                 raise CharError(f"{path}: .subckt {cell.name} lacks {sorted(needed - set(ports))}")
             return ports
     raise CharError(f"{path} holds no .subckt {cell.name}")
-
-
-# --------------------------------------------------------------- arc plan ---
-
-def states(pins):
-    return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
-
-
-def sense(tree, pin, side):
-    low = evaluate(tree, {**side, pin: 0})
-    high = evaluate(tree, {**side, pin: 1})
-    if low == high:
-        return None
-    return "positive_unate" if high > low else "negative_unate"
-
-
-def condition(tree, pin, side_pins, state):
-    """Widest cube of side pins around STATE with the same sense everywhere.
-
-    Pins are dropped in order while every state the cube covers keeps the
-    arc's sense, so the states inside one cube share a `when`.
-    """
-    wanted = sense(tree, pin, state)
-    cube = dict(state)
-    for side_pin in side_pins:
-        trial = {name: level for name, level in cube.items() if name != side_pin}
-        free = [name for name in side_pins if name not in trial]
-        if all(sense(tree, pin, {**trial, **other}) == wanted for other in states(free)):
-            cube = trial
-    return cube
-
-
-@dataclass
-class Arc:
-    output:  str
-    input:   str
-    when:    str
-    sense:   str
-    members: list = field(default_factory=list)   # side states, each a dict
-
-
-def plan_arcs(cell):
-    arcs = []
-    for output, function in cell.outputs.items():
-        tree = parse_function(function)
-        for pin in cell.inputs:
-            side_pins = [name for name in cell.inputs if name != pin]
-            groups = {}
-            for state in states(side_pins):
-                arc_sense = sense(tree, pin, state)
-                if arc_sense is None:
-                    continue
-                cube = condition(tree, pin, side_pins, state)
-                key = when_text(cube)
-                if key not in groups:
-                    groups[key] = Arc(output, pin, key, arc_sense)
-                groups[key].members.append(state)
-            arcs += groups.values()
-    return arcs
-
-
-def slowest(delays):
-    """Key of the largest delay; the first one wins a tie."""
-    if not delays:
-        raise CharError("no delay to choose from")
-    best = None
-    for key, value in delays.items():
-        if value is None or math.isnan(value):
-            raise CharError(f"delay of {key} is missing")
-        if best is None or value > delays[best]:
-            best = key
-    return best
 
 
 # ------------------------------------------------------------------ decks ---
@@ -339,91 +223,6 @@ def deck(setup, title, body):
     return "\n".join(lines) + "\n"
 
 
-# -------------------------------------------------------------- read back ---
-
-MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
-
-
-def parse_measures(text, names):
-    """Values of `names` in ngspice output; a name that failed is absent.
-
-    Truncated output (no end mark) and a value that is no finite number are
-    errors, so that a broken run never reads as zero.
-    """
-    if END_MARK not in text:
-        raise CharError("ngspice output is truncated (no end mark)")
-    wanted = {name.lower() for name in names}
-    values = {}
-    for line in text.splitlines():
-        match = MEASURE.match(line)
-        if not match or match.group(1).lower() not in wanted:
-            continue
-        name, word = match.group(1).lower(), match.group(2)
-        try:
-            value = float(word)
-        except ValueError:
-            raise CharError(f"ngspice printed {name} = {word!r}") from None
-        if not math.isfinite(value):
-            raise CharError(f"ngspice printed {name} = {word}")
-        if name in values:
-            raise CharError(f"ngspice printed {name} twice")
-        values[name] = value
-    return values
-
-
-# ---------------------------------------------------------------- running ---
-
-class Runner:
-    """Worker pool with one run folder per worker and per corner."""
-
-    def __init__(self, out, workers):
-        self.out = Path(out)
-        self.workers = workers
-        self.pool = ThreadPoolExecutor(max_workers=workers)
-        self.local = threading.local()
-        self.counter = itertools.count()
-        self.lock = threading.Lock()
-        self.ready = set()
-        self.runs = {}
-        self.transients = {}
-        self.busy = {}
-
-    def folder(self, corner):
-        if not hasattr(self.local, "index"):
-            self.local.index = next(self.counter)
-        path = self.out / corner / f"w{self.local.index}"
-        if path not in self.ready:
-            if path.is_dir():
-                shutil.rmtree(path)
-            path.mkdir(parents=True)
-            (path / ".spiceinit").write_text(spiceinit())
-            self.ready.add(path)
-        return path
-
-    def run(self, corner, name, text, transients):
-        folder = self.folder(corner)
-        (folder / f"{name}.sp").write_text(text)
-        environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-        started = time.perf_counter()
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-        spent = time.perf_counter() - started
-        (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        with self.lock:
-            self.runs[corner] = self.runs.get(corner, 0) + 1
-            self.transients[corner] = self.transients.get(corner, 0) + transients
-            self.busy[corner] = self.busy.get(corner, 0.0) + spent
-        if result.returncode:
-            raise CharError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
-        return result.stdout
-
-    def map(self, function, items):
-        return list(self.pool.map(function, items))
-
-    def close(self):
-        self.pool.shutdown()
-
-
 # ---------------------------------------------------------- cell routines ---
 
 def static_run(runner, setup):
@@ -477,18 +276,6 @@ def static_run(runner, setup):
         known["rise"] = max(known["rise"], rise)
         known["fall"] = max(known["fall"], fall)
     return {"leakage": leakage, "pins": pins}
-
-
-def output_edges(cell, pin, side):
-    """For each input edge (1 rise, 2 fall), the outputs that switch and how."""
-    edges = {1: {}, 2: {}}
-    for output, function in cell.outputs.items():
-        tree = parse_function(function)
-        low, high = evaluate(tree, {**side, pin: 0}), evaluate(tree, {**side, pin: 1})
-        if low != high:
-            edges[1][output] = "rise" if high > low else "fall"
-            edges[2][output] = "fall" if high > low else "rise"
-    return edges
 
 
 def sweep(runner, setup, pin, side, points, leakage, label):
@@ -694,11 +481,6 @@ def _tables(arc, sweeps, rows, columns):
 
 # ------------------------------------------------------------------- main ---
 
-def worker_count(requested=None):
-    available = len(os.sched_getaffinity(0))
-    return max(1, min(requested or available, available))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise spl13hv cells with ngspice.")
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice",
@@ -753,13 +535,23 @@ def run_corners(runner, order, typical, cell_names, args):
                                       args.rows_per_run)
         if loads is None:
             loads = results["loads"]
+        results["run"] = str(runner.folder_root)
+        text = json.dumps(results, indent=1) + "\n"
+        (runner.folder_root / name).mkdir(parents=True, exist_ok=True)
+        (runner.folder_root / name / "results.json").write_text(text)
+
+        # The shared copy is replaced whole, so that a reader never sees a
+        # file half written by a characterisation running beside this one.
         folder = Path(args.out) / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+        partial = runner.folder_root / name / "results.json.partial"
+        partial.write_text(text)
+        os.replace(partial, folder / "results.json")
+
         line = (f"{name}: {runner.runs.get(name, 0)} ngspice runs, "
                 f"{runner.transients.get(name, 0)} transients, {len(cell_names)} cells, "
                 f"{runner.workers} workers, wall {results['wall_s']:.1f} s, "
-                f"ngspice busy {runner.busy.get(name, 0.0):.1f} s")
+                f"ngspice busy {runner.busy.get(name, 0.0):.1f} s, run {runner.folder_root}")
         print(line)
         with open(folder / "log.txt", "a") as log:
             log.write(time.strftime("%Y-%m-%d %H:%M:%S ") + line + "\n")
@@ -768,5 +560,5 @@ def run_corners(runner, order, typical, cell_names, args):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except CharError as error:
+    except (CharError, SpiceError, ArcError, CornerError, FunctionError) as error:
         sys.exit(f"characterise: {error}")

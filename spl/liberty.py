@@ -4,12 +4,14 @@
 
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
 
 from spl import cells as cell_list
 from spl import template
+from spl.corners import CornerError, corner_by_name, supply_level
 
 # ------------------------------------------------------------------ units ---
 
@@ -22,130 +24,6 @@ POWERS = ("rise_power", "fall_power")
 
 class LibertyError(Exception):
     pass
-
-
-# -------------------------------------------------------------- functions ---
-# Liberty precedence: inversion first, then XOR, then AND, then OR.
-
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
-
-
-def _tokens(text):
-    tokens = []
-    for match in TOKEN.finditer(text):
-        name, const, symbol = match.groups()
-        if name:
-            tokens.append(("name", name))
-        elif const:
-            tokens.append(("const", int(const)))
-        elif symbol and not symbol.isspace():
-            tokens.append(("op", symbol))
-    return tokens
-
-
-class _Parser:
-    def __init__(self, text):
-        self.text = text
-        self.tokens = _tokens(text)
-        self.position = 0
-
-    def peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def take(self):
-        token = self.peek()
-        if token is None:
-            raise LibertyError(f"function {self.text!r} ends early")
-        self.position += 1
-        return token
-
-    def parse(self):
-        tree = self.disjunction()
-        if self.peek() is not None:
-            raise LibertyError(f"function {self.text!r}: unexpected {self.peek()[1]!r}")
-        return tree
-
-    def disjunction(self):
-        tree = self.conjunction()
-        while self.peek() in (("op", "|"), ("op", "+")):
-            self.take()
-            tree = ("or", tree, self.conjunction())
-        return tree
-
-    def conjunction(self):
-        tree = self.exclusive()
-        while True:
-            token = self.peek()
-            if token in (("op", "&"), ("op", "*")):
-                self.take()
-            elif not (token and (token[0] != "op" or token[1] in "(!")):
-                return tree
-            tree = ("and", tree, self.exclusive())
-
-    def exclusive(self):
-        tree = self.inversion()
-        while self.peek() == ("op", "^"):
-            self.take()
-            tree = ("xor", tree, self.inversion())
-        return tree
-
-    def inversion(self):
-        if self.peek() == ("op", "!"):
-            self.take()
-            return ("not", self.inversion())
-        tree = self.primary()
-        while self.peek() == ("op", "'"):
-            self.take()
-            tree = ("not", tree)
-        return tree
-
-    def primary(self):
-        kind, value = self.take()
-        if kind == "name":
-            return ("var", value)
-        if kind == "const":
-            return ("const", value)
-        if value == "(":
-            tree = self.disjunction()
-            if self.take() != ("op", ")"):
-                raise LibertyError(f"function {self.text!r}: missing ')'")
-            return tree
-        raise LibertyError(f"function {self.text!r}: unexpected {value!r}")
-
-
-def parse_function(text):
-    return _Parser(text).parse()
-
-
-def evaluate(tree, values):
-    kind = tree[0]
-    if kind == "var":
-        if tree[1] not in values:
-            raise LibertyError(f"no value for pin {tree[1]}")
-        return int(values[tree[1]])
-    if kind == "const":
-        return tree[1]
-    if kind == "not":
-        return 1 - evaluate(tree[1], values)
-    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
-
-
-def to_verilog(tree):
-    kind = tree[0]
-    if kind == "var":
-        return tree[1]
-    if kind == "const":
-        return f"1'b{tree[1]}"
-    if kind == "not":
-        return "~" + to_verilog(tree[1])
-    symbol = {"and": "&", "or": "|", "xor": "^"}[kind]
-    return f"({to_verilog(tree[1])} {symbol} {to_verilog(tree[2])})"
-
-
-def when_text(state):
-    """Liberty condition for a dict of pin levels, '' for an empty state."""
-    return " & ".join(pin if level else "!" + pin for pin, level in state.items())
 
 
 # ----------------------------------------------------------------- writer ---
@@ -295,17 +173,6 @@ def _supply_levels(corner):
     return levels
 
 
-def supply_level(supply, corner):
-    if supply == "VSS":
-        return 0.0
-    if supply == "VDD":
-        return float(corner["vdd"])
-    params = corner.get("params", {})
-    if supply.lower() not in params:
-        raise LibertyError(f"corner {corner['name']} gives no level for supply {supply}")
-    return float(params[supply.lower()])
-
-
 def _area(cell):
     return round(template.width(cell.sites) * template.HEIGHT, 4)
 
@@ -342,7 +209,10 @@ def _write_logic(out, cell, data, results):
     _write_pg_pins(out, cell)
 
     for pin in cell.inputs:
-        capacitance = data["pins"][pin]
+        if pin not in data["pins"]:
+            raise LibertyError(f"{cell.name}/{pin}: no capacitance measured")
+        capacitance = {edge: _positive(data["pins"][pin].get(edge), f"{cell.name}/{pin} {edge} capacitance")
+                       for edge in ("rise", "fall")}
         out.open(f"pin ({pin})")
         out.attribute("direction", "input")
         out.attribute("related_power_pin", power)
@@ -367,8 +237,10 @@ def _write_logic(out, cell, data, results):
             out.attribute("timing_type", "combinational")
             if arc["when"]:
                 out.attribute("when", f'"{arc["when"]}"')
+            condition = f" when {arc['when']}" if arc["when"] else ""
             for table in TABLES:
-                out.table(table, _table_name(results), arc[table])
+                where = f"{cell.name} {arc['input']} to {pin}{condition}, {table}"
+                out.table(table, _table_name(results), _checked_table(arc[table], where))
             out.close()
         for arc in arcs:
             out.open("internal_power ()")
@@ -380,6 +252,21 @@ def _write_logic(out, cell, data, results):
             out.close()
         out.close()
     out.close()
+
+
+def _positive(value, where):
+    """A delay, transition or capacitance; zero, negative or not a number is refused."""
+    number = isinstance(value, (int, float)) and not isinstance(value, bool)
+    if not number or not math.isfinite(value) or value <= 0:
+        raise LibertyError(f"{where} is {value!r}, not a positive number")
+    return value
+
+
+def _checked_table(values, where):
+    for row, line in enumerate(values):
+        for column, value in enumerate(line):
+            _positive(value, f"{where} at slew {row}, load {column}")
+    return values
 
 
 def _rails(cell):
@@ -503,21 +390,25 @@ def table_values(group):
 # ------------------------------------------------------------------- main ---
 
 def main(argv=None):
-    from spl import characterise
-
     parser = argparse.ArgumentParser(description="Write the Liberty file of one corner.")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--char", default="build/char", help="characterisation folder")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    corner = characterise.corner_by_name(args.corner)
-    source = Path(args.char) / corner["name"] / "results.json"
-    if not source.is_file():
-        raise SystemExit(f"liberty: {source} is missing")
-    results = json.loads(source.read_text())
-    text = write_library(results, corner)
-    read_liberty(text)
+    try:
+        corner = corner_by_name(args.corner)
+        source = Path(args.char) / corner["name"] / "results.json"
+        if not source.is_file():
+            raise LibertyError(f"{source} is missing")
+        try:
+            results = json.loads(source.read_text())
+        except json.JSONDecodeError as error:
+            raise LibertyError(f"{source} cannot be read: {error}") from None
+        text = write_library(results, corner)
+        read_liberty(text)
+    except (LibertyError, CornerError) as error:
+        raise SystemExit(f"liberty: {error}") from None
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

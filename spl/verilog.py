@@ -8,7 +8,8 @@ from pathlib import Path
 
 from spl import cells as cell_list
 from spl import template
-from spl.liberty import LibertyError, numbers, parse_function, read_liberty, table_values, to_verilog
+from spl.functions import FunctionError, parse_function, to_verilog
+from spl.liberty import LibertyError, numbers, read_liberty, table_values
 
 # Specify delays are the typical Liberty's at one table point: 0.2 ns input
 # slew and the second load, one INV_RA_X1 input behind 100 um of Metal2.
@@ -123,7 +124,10 @@ def main(argv=None):
     source = Path(args.lib)
     if not source.is_file():
         raise SystemExit(f"verilog: {source} is missing")
-    text = write_models(read_liberty(source.read_text()))
+    try:
+        text = write_models(read_liberty(source.read_text()))
+    except (LibertyError, FunctionError) as error:
+        raise SystemExit(f"verilog: {error}") from None
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

@@ -1,20 +1,26 @@
 # ------------------------------------------------------------------------------
-# test_characterise.py    Arc plan, read-back and one ngspice point
+# test_characterise.py    Sweeps, static runs and corner runs
 # ------------------------------------------------------------------------------
 
+import json
+import os
+import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from spl import characterise as ch
+from spl import ngspice
+from spl.arcs import Arc
 from spl.cells import CELLS, Cell
+from spl.corners import typical_corner
 
-CASES   = Path(__file__).resolve().parent / "cases" / "char"
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases" / "char"
 NETLIST = CASES / "INV_RA_X1.spice"
 POINT   = (CASES / "point.out").read_text()
-NAMES   = [f"{kind}{edge}_{what}_0" for edge in (1, 2)
-           for kind, what in (("d", "y"), ("s", "y"), ("v", "y"), ("q", "vdd"), ("q", "in"))]
 LEAKAGE = {"!A": 1.0, "A": 2.0}
 
 
@@ -32,37 +38,14 @@ class Canned:
 
 def inverter_setup(netlist=NETLIST):
     cell = CELLS["INV_RA_X1"]
-    return ch.Setup(ch.typical_corner(), cell, str(netlist), ch.read_ports(netlist, cell))
+    return ch.Setup(typical_corner(), cell, str(netlist), ch.read_ports(netlist, cell))
 
 
 def one_point(load=1.0):
     return {0: ch.Point(0.2, load, ch.settle_time(load))}
 
 
-# -------------------------------------------------------------- read-back ---
-
-def test_measures_read_back():
-    values = ch.parse_measures(POINT, NAMES)
-    assert values["d1_y_0"] == pytest.approx(1.518390e-10)
-    assert values["q2_in_0"] == pytest.approx(1.34736e-14)
-
-
-def test_truncated_output_fails():
-    with pytest.raises(ch.CharError, match="truncated"):
-        ch.parse_measures(POINT.split("d2_y_0")[0], NAMES)
-
-
-@pytest.mark.parametrize("word", ["garbage", "nan", "inf", "1.5e-10x", "-"])
-def test_garbled_value_fails(word):
-    with pytest.raises(ch.CharError, match="d1_y_0"):
-        ch.parse_measures(POINT.replace("1.518390e-10", word), NAMES)
-
-
-def test_repeated_value_fails():
-    line = next(line for line in POINT.splitlines() if line.startswith("s1_y_0"))
-    with pytest.raises(ch.CharError, match="twice"):
-        ch.parse_measures(POINT.replace(line, line + "\n" + line), NAMES)
-
+# ----------------------------------------------------------------- sweeps ---
 
 def test_point_reads_as_delay_slew_and_energy():
     result = ch.sweep(Canned(POINT), inverter_setup(), "A", {}, one_point(), LEAKAGE, "grid")[0]
@@ -120,40 +103,6 @@ def test_ports_follow_continuation_lines(tmp_path):
 
 # ------------------------------------------------------------ side states ---
 
-def test_inverter_has_one_arc():
-    arcs = ch.plan_arcs(CELLS["INV_RA_X1"])
-    assert [(arc.input, arc.when, arc.sense, arc.members) for arc in arcs] == \
-        [("A", "", "negative_unate", [{}])]
-
-
-def test_states_that_keep_their_sense_share_a_when():
-    mux = Cell("MUX_T", sites=1, inputs=("A0", "A1", "S"), outputs={"Y": "(A0 & !S) | (A1 & S)"})
-    arcs = {(arc.input, arc.when): arc for arc in ch.plan_arcs(mux)}
-    assert arcs[("A0", "!S")].members == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
-    assert arcs[("S", "!A0 & A1")].sense == "positive_unate"
-    assert arcs[("S", "A0 & !A1")].sense == "negative_unate"
-    assert len(arcs) == 4
-
-
-def test_each_sense_gets_its_own_when():
-    xor = Cell("XOR_T", sites=1, inputs=("A", "B"), outputs={"Y": "A ^ B"})
-    arcs = [(arc.input, arc.when, arc.sense) for arc in ch.plan_arcs(xor)]
-    assert ("A", "!B", "positive_unate") in arcs and ("A", "B", "negative_unate") in arcs
-    assert len(arcs) == 4
-
-
-@pytest.mark.parametrize("delays", [{"0": 1.0, "1": 2.0}, {"1": 2.0, "0": 1.0}])
-def test_slowest_is_picked_in_either_order(delays):
-    assert ch.slowest(delays) == "1"
-
-
-def test_slowest_refuses_a_missing_delay():
-    with pytest.raises(ch.CharError):
-        ch.slowest({"0": 1.0, "1": float("nan")})
-    with pytest.raises(ch.CharError):
-        ch.slowest({})
-
-
 def measured(rise_delay, fall_delay, label):
     return {0: {(1, "Y"): {"edge": "rise", "delay": rise_delay, "slew": label, "energy": label},
                 (2, "Y"): {"edge": "fall", "delay": fall_delay, "slew": label, "energy": label}}}
@@ -162,7 +111,7 @@ def measured(rise_delay, fall_delay, label):
 @pytest.mark.parametrize("order", [("0", "1"), ("1", "0")])
 def test_tables_take_each_edge_from_its_slowest_state(order):
     members = [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
-    arc = ch.Arc("Y", "A0", "!S", "positive_unate", members)
+    arc = Arc("Y", "A0", "!S", "positive_unate", members)
     sweeps = {"0": measured(0.3, 0.9, 10.0), "1": measured(0.5, 0.4, 20.0)}
     tables = ch._tables(arc, {tag: sweeps[tag] for tag in order}, 1, 1)
     assert tables["cell_rise"] == [[0.5]] and tables["rise_transition"] == [[20.0]]
@@ -172,7 +121,7 @@ def test_tables_take_each_edge_from_its_slowest_state(order):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_probes_keep_every_state_that_is_slowest_somewhere(order):
     members = [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
-    arc = ch.Arc("Y", "A0", "!S", "positive_unate", [members[index] for index in order])
+    arc = Arc("Y", "A0", "!S", "positive_unate", [members[index] for index in order])
     probes = {("MUX_T", "A0", "00"): {0: measured(0.3, 0.9, 0)[0], 5: measured(0.3, 0.9, 0)[0]},
               ("MUX_T", "A0", "10"): {0: measured(0.5, 0.4, 0)[0], 5: measured(0.2, 0.1, 0)[0]}}
     chosen = ch._candidates("MUX_T", arc, probes, {0: None, 5: None})
@@ -185,7 +134,7 @@ def test_probes_keep_every_state_that_is_slowest_somewhere(order):
 
 def test_sweep_agrees_with_a_plain_deck(tmp_path):
     setup = inverter_setup()
-    runner = ch.Runner(tmp_path / "char", 1)
+    runner = ngspice.Runner(tmp_path / "char", 1)
     try:
         result = ch.sweep(runner, setup, "A", {}, one_point(20.0), {"!A": 0.0, "A": 0.0}, "grid")[0]
     finally:
@@ -195,9 +144,9 @@ def test_sweep_agrees_with_a_plain_deck(tmp_path):
     ramp = 0.2 / ch.RAMP_SHARE
     folder = tmp_path / "plain"
     folder.mkdir()
-    (folder / ".spiceinit").write_text(ch.spiceinit())
+    (folder / ".spiceinit").write_text(ngspice.spiceinit())
     (folder / "plain.sp").write_text(f"""* plain inverter deck
-.lib {ch.MODELS} mos_{setup.corner['process']}
+.lib {ngspice.MODELS} mos_{setup.corner['process']}
 .include {NETLIST}
 .temp {setup.corner['temp']}
 vdd VDD 0 {vdd}
@@ -210,13 +159,13 @@ tran 1p 14n
 meas tran fall trig v(A) val={vdd / 2} rise=1 targ v(Y) val={vdd / 2} fall=1
 meas tran rise trig v(A) val={vdd / 2} fall=1 targ v(Y) val={vdd / 2} rise=1
 meas tran edge trig v(Y) val={vdd * 0.2} rise=1 targ v(Y) val={vdd * 0.8} rise=1
-echo {ch.END_MARK}
+echo {ngspice.END_MARK}
 .endc
 .end
 """)
     output = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**ch.os.environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
-    plain = ch.parse_measures(output, ["fall", "rise", "edge"])
+                            env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}).stdout
+    plain = ngspice.parse_measures(output, ["fall", "rise", "edge"])
     assert result[(1, "Y")]["delay"] == pytest.approx(plain["fall"] * 1e9, rel=0.01)
     assert result[(2, "Y")]["delay"] == pytest.approx(plain["rise"] * 1e9, rel=0.01)
     assert result[(2, "Y")]["slew"] == pytest.approx(plain["edge"] * 1e9, rel=0.01)
@@ -227,9 +176,9 @@ def test_shared_when_keeps_the_slowest_state_at_every_point(tmp_path, monkeypatc
                outputs={"Y": "(A0 & !S) | (A1 & S)", "YN": "!((A0 & !S) | (A1 & S))"})
     monkeypatch.setitem(ch.cell_list.CELLS, "MUX_T", mux)
     monkeypatch.setattr(ch, "SLEWS_NS", (0.2, 1.0))
-    corner = ch.typical_corner()
+    corner = typical_corner()
     loads = [2.0, 20.0]
-    runner = ch.Runner(tmp_path, 2)
+    runner = ngspice.Runner(tmp_path, 2)
     try:
         results = ch.characterise_corner(runner, corner, ["MUX_T"], str(CASES / "{cell}.spice"), loads, 0)
         arcs = {(arc["output"], arc["input"], arc["when"]): arc for arc in results["cells"]["MUX_T"]["arcs"]}
@@ -255,3 +204,30 @@ def test_shared_when_keeps_the_slowest_state_at_every_point(tmp_path, monkeypatc
     complement = arcs[("YN", "A0", "!S")]
     assert complement["sense"] == "negative_unate"
     assert complement["fall_power"][0][0] == pytest.approx(arc["rise_power"][0][0], rel=0.05)
+
+
+# ------------------------------------------------------------ run folders ---
+
+def test_two_characterisations_at_once_keep_apart(tmp_path):
+    out = tmp_path / "char"
+    name = typical_corner()["name"]
+    command = [sys.executable, "-m", "spl.characterise", "--netlist", str(CASES / "{cell}.spice"),
+               "--out", str(out), "--corner", name, "--jobs", "1"]
+    started = [subprocess.Popen(command, cwd=ROOT, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+               for _ in range(2)]
+    outputs = [process.communicate()[0] for process in started]
+    assert [process.returncode for process in started] == [0, 0], outputs
+
+    runs = [Path(re.search(r", run (\S+)$", output, re.M)[1]) for output in outputs]
+    assert runs[0] != runs[1] and all(run.parent == out for run in runs)
+    tables = []
+    for run in runs:
+        results = json.loads((run / name / "results.json").read_text())
+        assert results["run"] == str(run)
+        assert list((run / name).glob("w0/grid_INV_RA_X1_*.log"))
+        tables.append(results["cells"]["INV_RA_X1"]["arcs"][0]["cell_rise"])
+    assert len(tables[0]) == len(ch.SLEWS_NS) and tables[0] == tables[1]
+
+    shared = json.loads((out / name / "results.json").read_text())
+    assert shared["run"] in {str(run) for run in runs}

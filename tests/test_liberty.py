@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# test_liberty.py    Liberty writer, reader and function parser
+# test_liberty.py    Liberty writer and reader
 # ------------------------------------------------------------------------------
 
+import json
 import shutil
 import subprocess
 
@@ -9,6 +10,9 @@ import pytest
 
 from spl import characterise as ch
 from spl import liberty
+from spl.arcs import plan_arcs, states
+from spl.corners import corner_by_name, corners, typical_corner
+from spl.functions import when_text
 from spl import template
 from spl.cells import CELLS, LOGIC
 
@@ -23,14 +27,14 @@ def synthetic_results(corner):
     for name in LOGIC:
         cell = CELLS[name]
         arcs = []
-        for number, arc in enumerate(ch.plan_arcs(cell)):
+        for number, arc in enumerate(plan_arcs(cell)):
             tables = {kind: [[round(0.1 + row + column / 10 + index / 1000 + number / 100, 6)
                               for column in range(len(loads))] for row in range(len(slews))]
                       for index, kind in enumerate(TABLES)}
             arcs.append({"output": arc.output, "input": arc.input, "when": arc.when,
                          "sense": arc.sense, **tables})
-        leakage = [{"when": liberty.when_text(state), "pw": 1.0 + index}
-                   for index, state in enumerate(ch.states(cell.inputs))]
+        leakage = [{"when": when_text(state), "pw": 1.0 + index}
+                   for index, state in enumerate(states(cell.inputs))]
         pins = {pin: {"rise": 3.5, "fall": 3.25} for pin in cell.inputs}
         cells[name] = {"pins": pins, "leakage": leakage, "arcs": arcs}
     return {"corner": corner, "netlist": "tests/{cell}.spice", "slews": slews, "loads": loads,
@@ -39,9 +43,9 @@ def synthetic_results(corner):
             "cells": cells}
 
 
-@pytest.fixture(params=[corner["name"] for corner in ch.corners()])
+@pytest.fixture(params=[corner["name"] for corner in corners()])
 def written(request, tmp_path):
-    corner = ch.corner_by_name(request.param)
+    corner = corner_by_name(request.param)
     results = synthetic_results(corner)
     path = tmp_path / f"spl13hv_{corner['name']}.lib"
     path.write_text(liberty.write_library(results, corner))
@@ -103,16 +107,76 @@ def test_opensta_and_yosys_read_without_warning(written):
 
 
 def test_missing_cell_results_fail():
-    corner = ch.typical_corner()
+    corner = typical_corner()
     results = synthetic_results(corner)
     del results["cells"]["INV_RA_X1"]
     with pytest.raises(liberty.LibertyError, match="INV_RA_X1"):
         liberty.write_library(results, corner)
 
 
-def test_supply_without_a_level_fails():
-    with pytest.raises(liberty.LibertyError, match="VDDQ"):
-        liberty.supply_level("VDDQ", ch.typical_corner())
+def inverter(results):
+    return results["cells"]["INV_RA_X1"]
+
+
+@pytest.mark.parametrize("table", liberty.TABLES)
+@pytest.mark.parametrize("value", [0.0, -0.01, float("nan"), None])
+def test_non_positive_delay_or_transition_fails(table, value):
+    corner = typical_corner()
+    results = synthetic_results(corner)
+    inverter(results)["arcs"][0][table][2][3] = value
+    with pytest.raises(liberty.LibertyError, match=f"INV_RA_X1 A to Y, {table} at slew 2, load 3"):
+        liberty.write_library(results, corner)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("value", [0.0, -3.5, float("inf")])
+def test_non_positive_capacitance_fails(edge, value):
+    corner = typical_corner()
+    results = synthetic_results(corner)
+    inverter(results)["pins"]["A"][edge] = value
+    with pytest.raises(liberty.LibertyError, match=f"INV_RA_X1/A {edge} capacitance"):
+        liberty.write_library(results, corner)
+
+
+def test_missing_capacitance_fails():
+    corner = typical_corner()
+    results = synthetic_results(corner)
+    del inverter(results)["pins"]["A"]
+    with pytest.raises(liberty.LibertyError, match="INV_RA_X1/A: no capacitance"):
+        liberty.write_library(results, corner)
+
+
+def test_smallest_positive_values_are_written():
+    corner = typical_corner()
+    results = synthetic_results(corner)
+    inverter(results)["arcs"][0]["cell_fall"][0][0] = 1e-6
+    inverter(results)["pins"]["A"]["fall"] = 1e-6
+    library = liberty.read_liberty(liberty.write_library(results, corner))
+    pin = library.one("cell", "INV_RA_X1").one("pin", "A")
+    assert float(pin.attributes["fall_capacitance"]) == 1e-6
+
+
+def test_main_refuses_broken_results(tmp_path):
+    corner = typical_corner()
+    results = synthetic_results(corner)
+    inverter(results)["arcs"][0]["rise_transition"][0][0] = -0.02
+    folder = tmp_path / corner["name"]
+    folder.mkdir()
+    (folder / "results.json").write_text(json.dumps(results))
+    out = tmp_path / "out.lib"
+    with pytest.raises(SystemExit, match="rise_transition"):
+        liberty.main(["--corner", corner["name"], "--char", str(tmp_path), "--out", str(out)])
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("text", [None, "{\"cells\": "])
+def test_main_refuses_missing_or_garbled_results(tmp_path, text):
+    corner = typical_corner()
+    if text is not None:
+        (tmp_path / corner["name"]).mkdir()
+        (tmp_path / corner["name"] / "results.json").write_text(text)
+    with pytest.raises(SystemExit, match="results.json"):
+        liberty.main(["--corner", corner["name"], "--char", str(tmp_path), "--out", str(tmp_path / "out.lib")])
 
 
 # ----------------------------------------------------------------- reader ---
@@ -121,29 +185,3 @@ def test_truncated_library_fails(written):
     _, _, path = written
     with pytest.raises(liberty.LibertyError):
         liberty.read_liberty(path.read_text()[:-40])
-
-
-# -------------------------------------------------------------- functions ---
-
-@pytest.mark.parametrize("text, values, expected", [
-    ("!A", {"A": 1}, 0),
-    ("A'", {"A": 0}, 1),
-    ("A & B ^ C", {"A": 1, "B": 1, "C": 1}, 0),      # XOR binds first
-    ("A | B & C", {"A": 0, "B": 1, "C": 0}, 0),
-    ("A B + C", {"A": 1, "B": 1, "C": 0}, 1),
-    ("(A * !B) + (A' * B)", {"A": 0, "B": 1}, 1),
-    ("1", {}, 1),
-])
-def test_functions_follow_liberty_precedence(text, values, expected):
-    assert liberty.evaluate(liberty.parse_function(text), values) == expected
-
-
-def test_verilog_form_keeps_liberty_precedence():
-    assert liberty.to_verilog(liberty.parse_function("A & B ^ C")) == "(A & (B ^ C))"
-    assert liberty.to_verilog(liberty.parse_function("!A")) == "~A"
-
-
-@pytest.mark.parametrize("text", ["A &", "(A | B", "A # B", ""])
-def test_broken_function_fails(text):
-    with pytest.raises(liberty.LibertyError):
-        liberty.parse_function(text)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from spl import characterise as ch
+from spl.corners import typical_corner
 from spl import liberty
 from spl import verilog
 from spl.cells import CELLS
@@ -21,7 +21,7 @@ PATH = re.compile(r"^\s*(?:if \((?P<when>[^)]*)\) )?\((?P<source>\w+) => (?P<sin
 
 
 def synthetic_library():
-    corner = ch.typical_corner()
+    corner = typical_corner()
     return liberty.read_liberty(liberty.write_library(synthetic_results(corner), corner))
 
 
@@ -73,7 +73,7 @@ def test_every_cell_has_a_module():
 
 
 def test_a_table_without_the_named_slew_fails():
-    corner = ch.typical_corner()
+    corner = typical_corner()
     results = synthetic_results(corner)
     results["slews"] = [0.05, 0.3, 0.5, 1.0, 2.0, 4.0]
     library = liberty.read_liberty(liberty.write_library(results, corner))
@@ -82,7 +82,7 @@ def test_a_table_without_the_named_slew_fails():
 
 
 def test_a_function_that_differs_from_the_cell_list_fails():
-    corner = ch.typical_corner()
+    corner = typical_corner()
     text = liberty.write_library(synthetic_results(corner), corner).replace('"!A"', '"A"', 1)
     text = text.replace('function : "!A"', 'function : "A"')
     with pytest.raises(liberty.LibertyError, match="function"):
@@ -101,7 +101,7 @@ def test_models_compile(tmp_path):
 # ------------------------------------------------------------------ built ---
 
 def test_built_models_follow_the_built_typical_liberty():
-    lib = ROOT / "build" / "lib" / f"spl13hv_{ch.typical_corner()['name']}.lib"
+    lib = ROOT / "build" / "lib" / f"spl13hv_{typical_corner()['name']}.lib"
     models = ROOT / "build" / "verilog" / "spl13hv.v"
     for path in (lib, models):
         assert path.is_file(), f"{path} is missing; run make liberty verilog first"
