@@ -2,121 +2,117 @@
 # test_static.py    Static bench checked against a forced operating point
 # ------------------------------------------------------------------------------
 
-import math
-import os
 import re
-import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
-ROOT      = Path(__file__).resolve().parents[1]
-BENCH     = ROOT / "benches" / "static.sp"
-LIMITS    = ROOT / "signoff" / "spl13hv.limits.toml"
-CASES     = Path(__file__).parent / "cases" / "static"
-SCHEMATIC = ROOT / "cells" / "INV_RA_X1" / "INV_RA_X1.sch"
-NETLIST   = ROOT / "build" / "netlist" / "INV_RA_X1.spice"
+from simulation import (CORNERS, LIMIT_TABLE, OutputError, ROOT, extracted_netlist,
+                        figure, header, ngspice)
+from spl import rules
 
-PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT       = PDK_ROOT / "ihp-sg13g2"
-MODELS    = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib"
-OSDI      = KIT / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
-XSCHEMRC  = KIT / "libs.tech" / "xschem" / "xschemrc"
+BENCH = ROOT / "benches" / "static.sp"
+CASES = Path(__file__).parent / "cases" / "static"
 
 CELL        = "INV_RA_X1"
-KEEPER      = "XMPK"
-PASS_DEVICE = "XMNH"
 PASS_LOAD   = "1n"
 RATIO_LOW   = 0.75
 RATIO_HIGH  = 1.33
 CLEAN_SHARE = 0.01     # clean figure at most this share of the bound
 
-LIMIT_TABLE = tomllib.loads(LIMITS.read_text())
-CORNERS     = {corner["name"]: corner for corner in LIMIT_TABLE["corner"]}
-BOUND_PA    = next(row["max"] for row in LIMIT_TABLE["spec"]
-                   if row["name"] == f"static_{CELL}")
+BOUND_PA = next(row["max"] for row in LIMIT_TABLE["spec"] if row["name"] == f"static_{CELL}")
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
-class BenchOutputError(Exception):
+class DeviceError(Exception):
     pass
 
 
-# ---------------------------------------------------------------- parsing ---
+# ---------------------------------------------------------------- devices ---
+# Extracted devices carry numbers, not schematic names, so the keeper and the
+# pass device are picked by model, connections and size.
 
-def figure(log, name):
-    if re.search(r"^\s*Error\b|no simulations run|simulation interrupted",
-                 log, re.M | re.I):
-        raise BenchOutputError(f"ngspice reported an error before '{name}'")
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise DeviceError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
 
-    values = re.findall(rf"^{re.escape(name)}\s*=(.*)$", log, re.M)
-    if len(values) != 1:
-        raise BenchOutputError(f"'{name} = number' printed {len(values)} times")
 
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise BenchOutputError(f"'{name}' is not a number: {values[0].strip()!r}")
-    if not math.isfinite(value):
-        raise BenchOutputError(f"'{name}' is not finite: {value}")
-    return value
+def devices(netlist_text):
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() != "x" or "=" in "".join(words[:6]):
+            continue
+        name, drain, gate, source, bulk, model = words[:6]
+        parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        found.append({"name": name, "line": line, "model": model.lower(),
+                      "drain": drain.lower(), "gate": gate.lower(), "source": source.lower(),
+                      "parameters": parameters})
+    return found
+
+
+def only(matches, what):
+    if len(matches) != 1:
+        names = ", ".join(device["name"] for device in matches) or "none"
+        raise DeviceError(f"{what} found {len(matches)} times ({names})")
+    return matches[0]
+
+
+def length_um(device):
+    return round(spice_number(device["parameters"].get("l", "0")) * 1e6, 4)
+
+
+def keeper(netlist_text):
+    return only([device for device in devices(netlist_text)
+                 if device["model"] == rules.PMOS_MODEL and device["gate"] == "y"
+                 and rules.KEEPER_L_MIN <= length_um(device) <= rules.KEEPER_L_MAX],
+                "keeper (PMOS, gate Y, keeper length)")
+
+
+def pass_device(netlist_text):
+    return only([device for device in devices(netlist_text)
+                 if device["model"] == rules.NMOS_MODEL and device["gate"] == "a"
+                 and "vdd" in (device["drain"], device["source"])],
+                "pass device (NMOS, gate A, terminal on VDD)")
+
+
+def without_keeper(netlist_text):
+    line = keeper(netlist_text)["line"]
+    lines = netlist_text.splitlines()
+    kept = [text for text in lines if text != line]
+    assert len(lines) - len(kept) == 1
+    return "\n".join(kept) + "\n"
 
 
 # ------------------------------------------------------------- simulation ---
 
-def header(corner, netlist):
-    return "\n".join((
-        f"* {BENCH.name} at {corner['name']}",
-        f".lib {MODELS} mos_{corner['process']}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-        f".param vddl={corner['params']['vddl']}",
-        f".include {netlist}",
-        "",
-    ))
-
-
-def ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
-    (folder / "run.sp").write_text(deck)
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    assert result.returncode == 0, f"ngspice failed in {folder}:\n{log[-2000:]}"
-    return log
-
-
 def run_bench(folder, corner, netlist):
     body = BENCH.read_text().split("\n", 1)[1]
-    return figure(ngspice(folder, header(corner, netlist) + body), CELL)
-
-
-def device_size(netlist_text, device):
-    line = next(line for line in netlist_text.splitlines()
-                if line.split()[:1] == [device])
-    return re.search(r"\bw=(\S+)", line)[1], re.search(r"\bl=(\S+)", line)[1]
-
-
-def without_keeper(netlist_text):
-    lines = netlist_text.splitlines()
-    kept = [line for line in lines if line.split()[:1] != [KEEPER]]
-    assert len(lines) - len(kept) == 1, f"{KEEPER} not found exactly once"
-    return "\n".join(kept) + "\n"
+    return figure(ngspice(folder, header(BENCH.name, corner, netlist) + body), CELL)
 
 
 def run_forced(folder, corner, netlist):
-    width, length = device_size(netlist.read_text(), PASS_DEVICE)
+    device = pass_device(netlist.read_text())
+    width, length = device["parameters"]["w"], device["parameters"]["l"]
 
     # ngspice flattens the instance into nets named xdut.<net>, so a top-level
     # source on xdut.x holds the restoring inverter input.
     body = f"""
 VSS   vss   0 0
 VPASS drain 0 {{vdd}}
-XPASS drain drain pass vss sg13_hv_nmos w={width} l={length} ng=1 m=1
+XPASS drain drain pass vss {rules.NMOS_MODEL} w={width} l={length} ng=1 m=1
 IPASS pass  vss {PASS_LOAD}
 
 VDD   vdd   0 {{vdd}}
@@ -138,7 +134,7 @@ echo "{CELL} = $&current"
 
 .end
 """
-    log = ngspice(folder, header(corner, netlist) + body)
+    log = ngspice(folder, header("forced operating point", corner, netlist) + body)
     level = figure(log, "pass_level")
     assert abs(figure(log, "forced_level") - level) < 1e-3
     return level, figure(log, CELL)
@@ -147,19 +143,8 @@ echo "{CELL} = $&current"
 # --------------------------------------------------------------- fixtures ---
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    if NETLIST.exists():
-        return NETLIST
-
-    folder = tmp_path_factory.mktemp("netlist")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
-                    "--tcl", "set top_is_subckt 1; set undo_type memory",
-                    "-o", str(folder), "-N", f"{CELL}.spice", str(SCHEMATIC)],
-                   cwd=ROOT, env=environment, check=True)
-    path = folder / f"{CELL}.spice"
-    assert f".subckt {CELL} " in path.read_text()
-    return path
+def netlist():
+    return extracted_netlist(CELL)
 
 
 @pytest.fixture(scope="module")
@@ -177,8 +162,50 @@ def test_figure_read():
 
 @pytest.mark.parametrize("case", ["failed_measure", "garbled", "missing", "twice"])
 def test_figure_refused(case):
-    with pytest.raises(BenchOutputError):
+    with pytest.raises(OutputError):
         figure((CASES / f"{case}.out").read_text(), CELL)
+
+
+def test_missing_netlist_names_make(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="make extracted"):
+        extracted_netlist(CELL, tmp_path)
+
+
+@pytest.mark.parametrize("text, value", [("1u", 1e-6), ("0.45u", 0.45e-6), ("1.2um", 1.2e-6),
+                                         ("3e-7", 3e-7), ("2MEG", 2e6), (".5n", 0.5e-9)])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u1", "1..2u", "{w}"])
+def test_spice_number_refused(text):
+    with pytest.raises(DeviceError):
+        spice_number(text)
+
+
+def test_devices_found():
+    text = (CASES / "cell.spice").read_text()
+    assert keeper(text)["name"] == "X5"
+    assert pass_device(text)["name"] == "X2"
+    assert "X5 " not in without_keeper(text)
+
+
+@pytest.mark.parametrize("length, found", [("0.79u", False), ("0.8u", True),
+                                           ("1.2u", True), ("1.21u", False)])
+def test_keeper_length_limits(length, found):
+    text = (CASES / "cell.spice").read_text().replace("w=0.3u l=1u", f"w=0.3u l={length}")
+    if found:
+        assert keeper(text)["name"] == "X5"
+    else:
+        with pytest.raises(DeviceError):
+            keeper(text)
+
+
+@pytest.mark.parametrize("case, finder", [("two_keepers", keeper), ("no_keeper", keeper),
+                                          ("two_passes", pass_device), ("no_pass", pass_device)])
+def test_devices_refused(case, finder):
+    with pytest.raises(DeviceError):
+        finder((CASES / f"{case}.spice").read_text())
 
 
 @pytest.mark.parametrize("corner", CORNERS)
