@@ -55,7 +55,7 @@ def devices(netlist_text):
         words = line.split()
         if len(words) < 6 or words[0][0].lower() != "x" or "=" in "".join(words[:6]):
             continue
-        name, drain, gate, source, bulk, model = words[:6]
+        name, drain, gate, source, _, model = words[:6]
         parameters = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
         found.append({"name": name, "line": line, "model": model.lower(),
                       "drain": drain.lower(), "gate": gate.lower(), "source": source.lower(),
