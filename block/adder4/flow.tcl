@@ -113,36 +113,19 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 
 # -------------------------------------------------------------- tap cells ---
 
-# Tapcell staggers its taps between rows, so taps in one row are twice
-# the distance apart. One tap width is taken off to leave room for the
-# rounding to sites.
-tapcell -tapcell_master $tap_cell -endcap_master $tap_cell \
-        -distance [expr {$tap_pitch_max / 2.0 - $tap_width}]
+source [file join [file dirname [info script]] .. taps.tcl]
 
-# Every row must start and end on a TAP and hold one at least every
-# tap_pitch_max, for ThickGateOx closure and latch-up.
-foreach row [$block getRows] {
-  set row_box [$row getBBox]
-  set taps {}
-  foreach inst [$block getInsts] {
-    set box [$inst getBBox]
-    if {[[$inst getMaster] getName] eq $tap_cell && [$box yMin] == [$row_box yMin]} {
-      lappend taps [list [um [$box xMin]] [um [$box xMax]]]
-    }
-  }
-  set taps [lsort -real -index 0 $taps]
-  if {[llength $taps] < 2
-      || [lindex $taps 0 0] != [um [$row_box xMin]]
-      || [lindex $taps end 1] != [um [$row_box xMax]]} {
-    error "flow.tcl: [$row getName] does not start and end on $tap_cell"
-  }
-  foreach left [lrange $taps 0 end-1] right [lrange $taps 1 end] {
-    if {[lindex $right 0] - [lindex $left 0] > $tap_pitch_max + 1e-6} {
-      error "flow.tcl: [$row getName] has taps [lindex $left 0] and [lindex $right 0] um\
-             more than $tap_pitch_max um apart"
-    }
-  }
+place_taps $tap_cell $tap_pitch_max
+
+set tap_check [check_taps $tap_cell $tap_pitch_max]
+set tap_faults [dict get $tap_check faults]
+foreach fault $tap_faults {
+  puts "flow.tcl: $fault"
 }
+if {[llength $tap_faults] > 0} {
+  error "flow.tcl: [llength $tap_faults] tap faults, TAP at most every $tap_pitch_max um"
+}
+puts [format "flow.tcl: widest tap pitch %.2f um" [dict get $tap_check widest]]
 
 # ------------------------------------------------------------ power grid ---
 
