@@ -44,7 +44,7 @@ $(BLOCK_DIR)/template.tcl: spl/block.py spl/template.py spl/cells.py
 
 # ------------------------------------------------------------------- flow ---
 
-$(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def &: $(BLOCK_SOURCE)/flow.tcl \
+$(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def &: $(BLOCK_SOURCE)/flow.tcl block/antenna.tcl \
 	    $(BLOCK_DIR)/$(BLOCK).v $(BLOCK_DIR)/template.tcl $(BLOCK_LEFS) $(wildcard $(BLOCK_LIBERTY))
 	rm -f $(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def $(BLOCK_DIR)/$(BLOCK).gds
 	@start=$$(date +%s%N); \

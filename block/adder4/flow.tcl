@@ -190,11 +190,14 @@ check_placement -verbose
 
 # ---------------------------------------------------------------- routing ---
 
+source [file join [file dirname [file normalize [info script]]] .. antenna.tcl]
+
 set_routing_layers -signal $signal_layers
 global_route
 
 detailed_route -output_drc $output/route_drc.rpt -verbose 1
 set violations [detailed_route_num_drvs]
+set antenna [antenna_counts $output/antenna.rpt]
 
 # ----------------------------------------------------------------- output ---
 
@@ -214,3 +217,4 @@ puts "flow.tcl: router violations $violations"
 if {$violations > 0} {
   error "flow.tcl: detailed_route left $violations violations, see $output/route_drc.rpt"
 }
+antenna_verdict $antenna
