@@ -264,3 +264,119 @@ INV_RA_X1 and one for its pin capacitance and leakage.
      - ``signoff run signoff/spl13hv.toml``, whole
      - 17.5
      - 36.0
+
+5. Review of the first landing
+==============================
+
+The first landing was rebuilt on a clean clone with an empty HOME and read
+again. A random fault draw (seed 20261220, ten faults) was run on it, and nine
+of the ten faults were caught. The findings below were mended in the second
+issue, and each is covered by the tests named in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Finding
+     - Change
+     - Covered by
+   * - 1
+     - The specification's limits file changed. The texts of
+       ``static_LSH_X1`` and ``static_adder4_dual`` now state the worse of
+       both input states and each supply current as a magnitude. No bound
+       moved.
+     - The locked file was copied unchanged into ``signoff/``, and the two
+       pending rows were shortened to what the locked text does not say.
+     - ``signoff lock`` and the ``lock`` check of ``signoff run``.
+   * - 2
+     - The cell LEF gave no gate or diffusion area, so an antenna check of
+       the block could not fail.
+     - ``spl/lef.py`` traces each signal pin's net in the layout and writes
+       ``ANTENNAMODEL OXIDE1`` with ``ANTENNAGATEAREA`` (inputs) or
+       ``ANTENNADIFFAREA`` (outputs) on Metal2. A pin without a gate or a
+       diffusion on its net stops the LEF. The block flow runs
+       ``check_antennas`` after routing, prints the net and pin violation
+       counts and fails on any violation or on a count it cannot read
+       (``block/antenna.tcl``).
+     - ``tests/test_lef.py`` (gate area of INV_RA_X1/A against the device
+       table, diffusion area of Y against Magic's drain areas, a pin with no
+       gate and an output with no diffusion). ``tests/test_antenna.py`` (a
+       Metal2 wire just past and just inside the ratio of the technology LEF,
+       missing, garbled and doubled count lines).
+   * - 3
+     - The draw set the flow's tapcell distance to 60 um and nothing failed,
+       because every row of adder4 (31.68 um) is narrower than one tap pitch.
+     - The TAP placement and the pitch check moved to ``block/taps.tcl``. The
+       check measures every placed row, left edge to left edge, and prints the
+       widest pitch of the block.
+     - ``tests/test_taps.py`` on rows of 70 um and more (pitch 29.76 um
+       passes, 30.24 um fails, a missing end TAP fails, the widest pitch in
+       both orders) and on an 80 um floorplan with the flow's own placement,
+       where the 60 um distance of ``tests/faults/tap_distance_60.patch``
+       fails. The block itself cannot show it yet, so the fault stays on
+       the pending list (``release1:fault:tap_distance_60``).
+   * - 4
+     - Sign-off re-simulates pin capacitance loosely, so a characteriser
+       error of about 20 % would pass. The Liberty writer wrote negative
+       transitions from a broken measurement.
+     - The Liberty writer refuses a delay, transition or capacitance that is
+       zero, negative or not a finite number.
+     - ``tests/test_capacitance.py`` (INV_RA_X1/A against a deck of its own,
+       within 5 %, with cases 4 % and 6 % off) and the
+       ``test_non_positive_*`` tests of ``tests/test_liberty.py``.
+   * - 5
+     - Two characterisations into one output folder shared their worker
+       folders.
+     - Each run makes a run folder of its own under ``build/char`` with a
+       folder for each worker, and replaces the shared results file whole.
+     - ``tests/test_characterise.py`` (two runs of one corner started at
+       once) and ``tests/test_ngspice.py``.
+   * - 6
+     - ``spl/characterise.py`` and ``spl/liberty.py`` imported each other.
+     - The corner table (``spl/corners.py``), the logic functions
+       (``spl/functions.py``), the arc plan (``spl/arcs.py``) and the ngspice
+       runner (``spl/ngspice.py``) are modules of their own, and imports run
+       one way. The CI step that builds netlists, GDS, LEF and extracted
+       netlists is now called ``cells``.
+     - ``tests/test_corners.py``, ``tests/test_functions.py``,
+       ``tests/test_arcs.py``. The Liberty files rebuilt after the change
+       were identical to the committed ones.
+   * - 7
+     - The static bench's second simulation ran on the xschem netlist, not on
+       the extracted netlist that the bench reads.
+     - The test reads ``build/extracted/INV_RA_X1.spice`` and finds the
+       keeper and the pass device by their connections and sizes.
+     - ``tests/test_static.py``.
+
+The figures below were printed by ``pytest -s tests/test_static.py
+tests/test_capacitance.py`` on the views built in this issue.
+The static current is that of the bench with the keeper removed, against an
+operating point with the restoring inverter's input forced to the pass high
+level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - typ_3p30V_25C
+     - slow_3p00V_125C
+   * - INV_RA_X1/A rise capacitance, Liberty and deck (fF)
+     - 4.0839, 4.0832
+     - 3.9779, 3.9742
+   * - INV_RA_X1/A fall capacitance, Liberty and deck (fF)
+     - 4.0835, 4.0823
+     - 3.9777, 3.9724
+   * - static current without keeper, bench and forced point (uA)
+     - 3.501, 3.019 (ratio 1.160)
+     - 2.680, 2.096 (ratio 1.279)
+   * - static current of the clean cell (pA)
+     - 0.786
+     - 45.7
+
+The LEF that ``make lef`` wrote in this issue gives INV_RA_X1 0.86 um2 of
+gate on A, equal to the sum over MN1, MP1 and MNH of the device table, and
+0.612 um2 of diffusion on Y, equal to the drain areas of MP2 and MN2 in the
+netlist that ``signoff extract`` wrote. ``tests/test_lef.py`` holds the two
+areas to these counts within 0.005 um2 and 0.01 um2.

@@ -74,3 +74,5 @@ input capacitance of A          4.08 fF          3.98 fF
 leakage, A low and A high       0.89, 1.21 pW    69, 138 pW
 static current, A high          0.79 pA          45.7 pA
 ==============================  ===============  =================
+
+The LEF gives pin A 0.86 um2 of gate area and pin Y 0.612 um2 of drain diffusion, both on Metal2 under ``ANTENNAMODEL OXIDE1``. ``spl/lef.py`` traces each pin's net through Via1, Metal1, Cont and GatPoly in the layout and sums the gate and diffusion areas it reaches, so a router's antenna check sees the cell as drawn.
