@@ -26,6 +26,11 @@ set threads    [env_value NUM_CORES]
 
 source $template
 
+# TAP and antenna procedures shared with the tests
+set procs [file join [file dirname [file normalize [info script]]] ..]
+source [file join $procs taps.tcl]
+source [file join $procs antenna.tcl]
+
 # ----------------------------------------------------------- block choices ---
 
 set utilisation   0.40     ;# logic cells over the core, taps and fill excluded
@@ -113,8 +118,6 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 
 # -------------------------------------------------------------- tap cells ---
 
-source [file join [file dirname [info script]] .. taps.tcl]
-
 place_taps $tap_cell $tap_pitch_max
 
 set tap_check [check_taps $tap_cell $tap_pitch_max]
@@ -172,8 +175,6 @@ filler_placement $fill_cells
 check_placement -verbose
 
 # ---------------------------------------------------------------- routing ---
-
-source [file join [file dirname [file normalize [info script]]] .. antenna.tcl]
 
 set_routing_layers -signal $signal_layers
 global_route
