@@ -219,6 +219,8 @@ def antenna(abstract):
             value = (netlist.shapes_of_net(net, poly, True) & gate).area() * scale
             if value <= 0:
                 raise TemplateError(f"{abstract.name}: input {pin} drives no gate in the layout")
+            if not netlist.shapes_of_net(net, diffusion, True).is_empty():
+                raise TemplateError(f"{abstract.name}: input {pin} reaches a source or drain in the layout")
         else:
             value = netlist.shapes_of_net(net, diffusion, True).area() * scale
             if value <= 0:

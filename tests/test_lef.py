@@ -87,6 +87,14 @@ def shifted(layers, dx, only):
     return edit
 
 
+def added(layer, x1, y1, x2, y2):
+    """An edit that draws one box on `layer`, corners in um."""
+    def edit(layout, cell):
+        corners = (int(round(value * 1000)) for value in (x1, y1, x2, y2))
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(*corners))
+    return edit
+
+
 def magic_drain_area(path, net):
     """Drain and source area on `net` from the ad and as of a Magic netlist, in um2."""
     scale = {"p": 1.0, "f": 1e-3}     # square metres with a SPICE prefix
@@ -217,6 +225,13 @@ def test_input_moved_off_its_via_fails(tmp_path):
     path = edited(tmp_path, "INV_RA_X1", shifted(layers, T.SITE, pin_a))
     check(path, "INV_RA_X1")
     with pytest.raises(lef.TemplateError, match="input A drives no gate"):
+        areas(path)
+
+
+def test_input_on_a_drain_fails(tmp_path):
+    # Metal1 from A's via landing to the AN drain column on the left
+    path = edited(tmp_path, "INV_RA_X1", added("Metal1", 0.20, 2.12, 0.80, 2.28))
+    with pytest.raises(lef.TemplateError, match="input A reaches a source or drain"):
         areas(path)
 
 
