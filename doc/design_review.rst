@@ -380,3 +380,44 @@ gate on A, equal to the sum over MN1, MP1 and MNH of the device table, and
 0.612 um2 of diffusion on Y, equal to the drain areas of MP2 and MN2 in the
 netlist that ``signoff extract`` wrote. ``tests/test_lef.py`` holds the two
 areas to these counts within 0.005 um2 and 0.01 um2.
+
+CI ran on clean clones of main with an empty HOME, once on the machine's 8
+cores and once under ``taskset -c 0,1``, with the step times below. The
+step that builds netlists, GDS, LEF and extracted netlists is the one called
+``views`` in section 4. The unit step grew from 88 to 207 tests, of which
+the two characterisations started at once take about 9 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 15 15
+
+   * - Step
+     - Runs
+     - 8 cores (s)
+     - 2 cores (s)
+   * - cells
+     - 3 xschem netlists, 3 KLayout layouts, LEF, 3 ``signoff extract``
+     - 17.2
+     - 20.3
+   * - liberty
+     - 2 ngspice runs (31 transients) at each of 2 corners, Liberty and
+       Verilog
+     - 18.3
+     - 18.5
+   * - block
+     - xschem, one OpenROAD flow with the tap and antenna checks, one
+       KLayout GDS merge
+     - 3.0
+     - 2.4
+   * - unit
+     - 207 pytest tests
+     - 44.9
+     - 45.6
+   * - signoff
+     - ``signoff run signoff/spl13hv.toml``, whole
+     - 30.6
+     - 50.5
+   * - total
+     - ``.ci/run``
+     - 116
+     - 139
