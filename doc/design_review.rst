@@ -384,8 +384,10 @@ areas to these counts within 0.005 um2 and 0.01 um2.
 CI ran on clean clones of main with an empty HOME, once on the machine's 8
 cores and once under ``taskset -c 0,1``, with the step times below. The
 step that builds netlists, GDS, LEF and extracted netlists is the one called
-``views`` in section 4. The unit step grew from 88 to 207 tests, of which
-the two characterisations started at once take about 9 s.
+``views`` in section 4. The unit step grew from 88 to 208 tests, of which
+the two characterisations started at once take about 9 s. Step times
+vary by several seconds between runs with the load of the machine, so the
+8-core unit step came out slower than the 2-core one.
 
 .. list-table::
    :header-rows: 1
@@ -397,27 +399,27 @@ the two characterisations started at once take about 9 s.
      - 2 cores (s)
    * - cells
      - 3 xschem netlists, 3 KLayout layouts, LEF, 3 ``signoff extract``
-     - 17.2
-     - 20.3
+     - 22.0
+     - 20.5
    * - liberty
      - 2 ngspice runs (31 transients) at each of 2 corners, Liberty and
        Verilog
      - 18.3
-     - 18.5
+     - 17.0
    * - block
      - xschem, one OpenROAD flow with the tap and antenna checks, one
        KLayout GDS merge
-     - 3.0
-     - 2.4
+     - 2.6
+     - 2.6
    * - unit
-     - 207 pytest tests
-     - 44.9
-     - 45.6
+     - 208 pytest tests
+     - 48.6
+     - 38.2
    * - signoff
      - ``signoff run signoff/spl13hv.toml``, whole
-     - 30.6
-     - 50.5
+     - 28.1
+     - 47.4
    * - total
      - ``.ci/run``
-     - 116
-     - 139
+     - 121
+     - 127
