@@ -213,32 +213,24 @@ def drain_contact_y(box):
     return box.center().x > 4300
 
 
-def test_input_without_its_poly_contact_fails(tmp_path):
-    path = edited(tmp_path, "INV_RA_X1", removed("Cont", poly_contact_a))
+# Each edit keeps the template but breaks the pin's net. Metal1 from A's via
+# landing to the AN drain column puts a drain on the input.
+BROKEN_NETS = {
+    "poly contact of A removed": (removed("Cont", poly_contact_a), "input A drives no gate"),
+    "pin A off its via":         (shifted(("Metal2", "Metal2.pin", "Metal2.text"), T.SITE, pin_a),
+                                  "input A drives no gate"),
+    "A on the AN drain":         (added("Metal1", 0.20, 2.12, 0.80, 2.28),
+                                  "input A reaches a source or drain"),
+    "drain contacts of Y gone":  (removed("Cont", drain_contact_y), "output Y reaches no diffusion"),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN_NETS)
+def test_broken_pin_net_fails(tmp_path, case):
+    edit, message = BROKEN_NETS[case]
+    path = edited(tmp_path, "INV_RA_X1", edit)
     check(path, "INV_RA_X1")
-    with pytest.raises(lef.TemplateError, match="input A drives no gate"):
-        areas(path)
-
-
-def test_input_moved_off_its_via_fails(tmp_path):
-    layers = ("Metal2", "Metal2.pin", "Metal2.text")
-    path = edited(tmp_path, "INV_RA_X1", shifted(layers, T.SITE, pin_a))
-    check(path, "INV_RA_X1")
-    with pytest.raises(lef.TemplateError, match="input A drives no gate"):
-        areas(path)
-
-
-def test_input_on_a_drain_fails(tmp_path):
-    # Metal1 from A's via landing to the AN drain column on the left
-    path = edited(tmp_path, "INV_RA_X1", added("Metal1", 0.20, 2.12, 0.80, 2.28))
-    with pytest.raises(lef.TemplateError, match="input A reaches a source or drain"):
-        areas(path)
-
-
-def test_output_without_drain_contacts_fails(tmp_path):
-    path = edited(tmp_path, "INV_RA_X1", removed("Cont", drain_contact_y))
-    check(path, "INV_RA_X1")
-    with pytest.raises(lef.TemplateError, match="output Y reaches no diffusion"):
+    with pytest.raises(lef.TemplateError, match=message):
         areas(path)
 
 
