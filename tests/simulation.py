@@ -11,17 +11,14 @@ from pathlib import Path
 
 import pytest
 
+from spl import corners
+from spl.ngspice import MODELS, PDK_ROOT, spiceinit
+
 ROOT      = Path(__file__).resolve().parents[1]
-LIMITS    = ROOT / "signoff" / "spl13hv.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 
-PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT       = PDK_ROOT / "ihp-sg13g2"
-MODELS    = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib"
-OSDI      = KIT / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
-
-LIMIT_TABLE = tomllib.loads(LIMITS.read_text())
-CORNERS     = {corner["name"]: corner for corner in LIMIT_TABLE["corner"]}
+LIMIT_TABLE = tomllib.loads(corners.LIMITS.read_text())
+CORNERS     = {corner["name"]: corner for corner in corners.corners()}
 
 
 class OutputError(Exception):
@@ -75,7 +72,7 @@ def header(title, corner, netlist):
 # named by SPICE_USERINIT_DIR, so both point at the run folder.
 def ngspice(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(deck)
 
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT),
