@@ -5,11 +5,13 @@
 import os
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
 
+from defs import Design
 from spl import block, template
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -23,6 +25,10 @@ CELL_LEFS = [ROOT / "lef" / "spl13hv_site.lef", ROOT / "lef" / "spl13hv.lef"]
 PITCH     = template.TAP_PITCH_MAX
 INSIDE    = 62 * template.SITE      # 29.76 um
 PAST      = 63 * template.SITE      # 30.24 um
+
+# DEF cases start their rows at this core corner, two rows high
+CORE_X, CORE_Y = 2.88, 4.2
+ROWS           = tomllib.loads((CASES / "rows.toml").read_text())
 
 # Die and core of the floorplan case, 3 rows of 167 sites (80.16 um)
 FLOOR_DIE  = "0 0 86.4 21"
@@ -87,6 +93,23 @@ def check_def(tmp_path, path):
     return run_openroad(tmp_path, f"read_def {{{path}}}\n")
 
 
+def case(name):
+    """Placed rows of one case of rows.toml, as a DEF design."""
+    table = ROWS[name]
+    design = Design(name, (2 * CORE_X + table["sites"] * template.SITE, 4 * template.HEIGHT))
+    for index, sites in enumerate(table["rows"]):
+        y = CORE_Y + index * template.HEIGHT
+        orient = "FS" if index % 2 else "N"
+        design.rows.append((f"ROW_{index}", template.SITE_NAME, CORE_X, y, orient, table["sites"]))
+        for site in sites:
+            design.components.append((f"tap_{index}_{site}", "TAP", CORE_X + site * template.SITE, y, orient))
+    return design
+
+
+def check_case(tmp_path, name):
+    return check_def(tmp_path, case(name).write(tmp_path))
+
+
 def check_ran(run):
     assert run.status == 0, run.output
     assert run.widest is not None, run.output
@@ -96,47 +119,47 @@ def check_ran(run):
 # ------------------------------------------------------------- DEF cases ---
 
 def test_pitches_just_inside_pass(tmp_path):
-    run = check_def(tmp_path, CASES / "inside.def")
+    run = check_case(tmp_path, "inside")
     check_ran(run)
     assert run.faults == []
     assert run.widest == pytest.approx(INSIDE)
 
 
 def test_one_pitch_just_past_fails(tmp_path):
-    run = check_def(tmp_path, CASES / "past.def")
+    run = check_case(tmp_path, "past")
     check_ran(run)
     assert run.faults == ["ROW_0: TAPs at x = 62.40 and 92.64 um are 30.24 um apart, over 30 um"]
     assert run.widest == pytest.approx(PAST)
 
 
 def test_missing_left_tap_fails(tmp_path):
-    run = check_def(tmp_path, CASES / "no_left.def")
+    run = check_case(tmp_path, "no_left")
     check_ran(run)
     assert run.faults == ["ROW_0: first TAP 29.76 um from the left edge"]
 
 
 def test_missing_right_tap_fails(tmp_path):
-    run = check_def(tmp_path, CASES / "no_right.def")
+    run = check_case(tmp_path, "no_right")
     check_ran(run)
     assert run.faults == ["ROW_1: last TAP 29.76 um from the right edge"]
 
 
 def test_row_without_tap_fails(tmp_path):
-    run = check_def(tmp_path, CASES / "no_tap.def")
+    run = check_case(tmp_path, "no_tap")
     check_ran(run)
     assert run.faults == ["ROW_1: no TAP in 91.20 um"]
 
 
-@pytest.mark.parametrize("case", ["wide_first", "wide_last"])
-def test_widest_pitch_in_either_order(tmp_path, case):
-    run = check_def(tmp_path, CASES / f"{case}.def")
+@pytest.mark.parametrize("name", ["wide_first", "wide_last"])
+def test_widest_pitch_in_either_order(tmp_path, name):
+    run = check_case(tmp_path, name)
     check_ran(run)
     assert run.faults == []
     assert run.widest == pytest.approx(INSIDE)
 
 
 def test_rows_of_one_tap_fail_without_a_pitch(tmp_path):
-    run = check_def(tmp_path, CASES / "one_tap.def")
+    run = check_case(tmp_path, "one_tap")
     assert run.status == 0, run.output
     assert run.faults == ["ROW_0: last TAP 89.28 um from the right edge",
                           "ROW_1: first TAP 89.28 um from the left edge",
@@ -154,21 +177,25 @@ def test_missing_def_fails(tmp_path):
 
 
 def test_garbled_def_fails(tmp_path):
-    run = check_def(tmp_path, CASES / "garbled.def")
+    text = case("inside").text()
+    garbled = tmp_path / "garbled.def"
+    garbled.write_text(text[:text.index("tap_0_62") + len("tap_0_62 TAP")])
+    run = check_def(tmp_path, garbled)
     assert run.status != 0
     assert "DEF parser returns an error" in run.output
     assert run.widest is None and run.faults == []
 
 
 def test_block_without_rows_fails(tmp_path):
-    run = check_def(tmp_path, CASES / "no_rows.def")
+    run = check_case(tmp_path, "no_rows")
     assert run.status != 0
     assert "block no_rows has no rows" in run.output
     assert run.widest is None
 
 
 def test_unknown_tap_cell_fails(tmp_path):
-    run = run_openroad(tmp_path, f"read_def {{{CASES / 'inside.def'}}}\nset tap_cell NOTAP\n")
+    path = case("inside").write(tmp_path)
+    run = run_openroad(tmp_path, f"read_def {{{path}}}\nset tap_cell NOTAP\n")
     assert run.status != 0
     assert "no LEF macro NOTAP" in run.output
     assert run.widest is None
