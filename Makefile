@@ -19,7 +19,7 @@ NETLISTS     := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED    := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all cells netlists gds lef extracted views test unit signoff prerequisites clean
+.PHONY: all cells netlists gds lef extracted views test checks unit signoff prerequisites clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -78,6 +78,7 @@ $(EXTRACTED): | $(BUILD)/extracted
 
 include mk/char.mk
 include mk/block.mk
+include mk/rules.mk
 
 # ------------------------------------------------------------------- views ---
 # Committed views are copied from build/ here and compared again by sign-off.
@@ -91,16 +92,20 @@ views: lef liberty verilog
 # Each step is timed into build/steps.txt; a failed step does not stop the
 # later ones, so that CI prints every failure.
 
-STEP := tools/step.sh
+STEP   := tools/step.sh
+CHECKS := check-rules
 
 test: $(PREREQ)
 	@status=0; \
 	$(STEP) cells  $(MAKE) --no-print-directory cells                     || status=1; \
 	$(STEP) liberty $(MAKE) --no-print-directory liberty verilog          || status=1; \
 	$(STEP) block  $(MAKE) --no-print-directory block                     || status=1; \
+	$(STEP) checks $(MAKE) --no-print-directory $(CHECKS)                 || status=1; \
 	$(STEP) unit   $(PYTHON) -m pytest -q tests                           || status=1; \
 	$(STEP) signoff signoff run $(CONFIG)                                 || status=1; \
 	exit $$status
+
+checks: $(CHECKS)
 
 unit: all
 	$(PYTHON) -m pytest -q tests
