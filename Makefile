@@ -79,6 +79,7 @@ $(EXTRACTED): | $(BUILD)/extracted
 include mk/char.mk
 include mk/block.mk
 include mk/rules.mk
+include mk/pins.mk
 
 # ------------------------------------------------------------------- views ---
 # Committed views are copied from build/ here and compared again by sign-off.
@@ -93,7 +94,7 @@ views: lef liberty verilog
 # later ones, so that CI prints every failure.
 
 STEP   := tools/step.sh
-CHECKS := check-rules
+CHECKS := check-rules check-pins
 
 test: $(PREREQ)
 	@status=0; \
