@@ -26,7 +26,8 @@ WIRE_LAST  = 8        # last Metal1 track for internal wiring
 # ----------------------------------------------------------------- pins ---
 
 PIN_WIDTH      = 0.20   # Metal2, centred on a pin track
-PIN_MIN_LENGTH = 1.04   # crosses two Metal3 tracks
+VIA2_PAD       = 0.29   # Via2 cut 0.19 with the 0.05 Metal2 end enclosure
+PIN_MIN_LENGTH = round(2 * TRACK + VIA2_PAD, 3)   # two Via2 pads wherever the pin sits
 PIN_MIN_ACCESS = 2      # on-grid Metal2 to Metal3 access points a pin
 VDDL_FIRST     = 1      # VDDL pin spans tracks 1 to 9 on the last pin track
 VDDL_LAST      = 9

@@ -143,7 +143,7 @@ def test_pin_off_track_by_5nm_fails(tmp_path):
 
 
 def test_pin_short_by_5nm_fails(tmp_path):
-    length = 2.64 - 1.56
+    length = 2.665 - 1.535
     shrink = length - T.PIN_MIN_LENGTH + 0.005
     path = edited(tmp_path, "INV_RA_X1", moved("Metal2.pin", grow=(0, 0, 0, -shrink), only=pin_a))
     with pytest.raises(lef.TemplateError, match="long, under"):

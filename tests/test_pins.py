@@ -143,27 +143,27 @@ def test_least_pin_in_either_order(tmp_path, capsys, first):
     assert "pins: least 2 access points, INV_RA_X1 Y" in out
 
 
-# Hand count for INV_RA_X1 as drawn, A and Y from y = 1.56 to 2.64, 0.20 um
+# Hand count for INV_RA_X1 as drawn, A and Y from y = 1.535 to 2.665, 0.20 um
 # wide on tracks 1 and 9. Via2 in the tech LEF: cut 0.19, ENCLOSURE 0.005 0.05.
 # Across the pin 0.095 + 0.005 = 0.10 fills the 0.20 um width exactly, so the
 # pad reaches 0.095 + 0.05 = 0.145 above and below the Metal3 track.
-#   y = 1.68 (track 4): 1.535 to 1.825, under the pin bottom 1.56   no
+#   y = 1.68 (track 4): 1.535 to 1.825, bottom edge on the pin end  yes
 #   y = 2.10 (track 5): 1.955 to 2.245                              yes
-#   y = 2.52 (track 6): 2.375 to 2.665, over the pin top 2.64       no
-# Tracks 3 (1.26) and 7 (2.94) lie outside the pin.
-HAND_COUNT = 1
+#   y = 2.52 (track 6): 2.375 to 2.665, top edge on the pin end     yes
+# Tracks 3 (1.26) and 7 (2.94) lie outside the pin. Drawn from 1.56 to 2.64,
+# as in the first landing, the pads of tracks 4 and 6 overhung by 0.025 um and
+# each pin had one point.
+HAND_COUNT = 3
 
 
 def test_hand_count_of_inv_ra_x1():
     text = committed(CELL_LEF)
     for pin, x in (("A", template.pin_x(1)), ("Y", template.pin_x(9))):
         start, end = pin_span(text, "INV_RA_X1", pin)
-        assert rect([x - 0.10, 1.56, x + 0.10, 2.64]) in text[start:end]
+        assert rect([x - 0.10, 1.535, x + 0.10, 2.665]) in text[start:end]
     assert counts(CELL_LEF) == {"A": HAND_COUNT, "Y": HAND_COUNT}
 
 
-@pytest.mark.xfail(strict=True, reason="INV_RA_X1 pins A and Y hold one on-grid Via2 each: the "
-                                       "pads at y = 1.68 and 2.52 overhang the pin ends by 0.025 um")
 def test_committed_lef_passes(capsys):
     status, out, err = run_module(capsys, committed(CELL_LEF) and CELL_LEF)
     assert status == 0, out + err
@@ -178,17 +178,17 @@ def garble(text, old, new):
 
 
 GARBLED = {
-    "short RECT":      (lambda t: garble(t, "RECT 0.62 1.56 0.82 2.64 ;", "RECT 0.62 1.56 0.82 ;"),
-                        "unparsed line 'RECT 0.62 1.56 0.82 ;'"),
-    "RECT typo":       (lambda t: garble(t, "RECT 0.62 1.56 0.82 2.64 ;", "RCET 0.62 1.56 0.82 2.64 ;"),
+    "short RECT":      (lambda t: garble(t, "RECT 0.62 1.535 0.82 2.665 ;", "RECT 0.62 1.535 0.82 ;"),
+                        "unparsed line 'RECT 0.62 1.535 0.82 ;'"),
+    "RECT typo":       (lambda t: garble(t, "RECT 0.62 1.535 0.82 2.665 ;", "RCET 0.62 1.535 0.82 2.665 ;"),
                         "unparsed line"),
     "no PORT":         (lambda t: garble(t, "    PORT\n      LAYER Metal2 ;\n        RECT 0.62",
                                          "      LAYER Metal2 ;\n        RECT 0.62"),
                         "INV_RA_X1 A: unparsed line 'LAYER Metal2 ;'"),
     "PIN without name": (lambda t: garble(t, "  PIN A\n", "  PIN\n"), "unparsed line 'PIN'"),
-    "no shape":        (lambda t: garble(t, "        RECT 0.62 1.56 0.82 2.64 ;\n", ""),
+    "no shape":        (lambda t: garble(t, "        RECT 0.62 1.535 0.82 2.665 ;\n", ""),
                         "INV_RA_X1 pin A has no shape"),
-    "empty RECT":      (lambda t: garble(t, "RECT 0.62 1.56 0.82 2.64 ;", "RECT 0.62 1.56 0.62 2.64 ;"),
+    "empty RECT":      (lambda t: garble(t, "RECT 0.62 1.535 0.82 2.665 ;", "RECT 0.62 1.535 0.62 2.665 ;"),
                         "empty RECT"),
     "cut short":       (lambda t: t[:t.index("  END A\n")], "without END LIBRARY"),
     "cell missing":    (lambda t: t[:macro_span(t, "INV_RA_X1")[0]] + t[macro_span(t, "INV_RA_X1")[1]:],
