@@ -78,6 +78,7 @@ $(EXTRACTED): | $(BUILD)/extracted
 
 include mk/char.mk
 include mk/block.mk
+include mk/lvs.mk
 
 # ------------------------------------------------------------------- views ---
 # Committed views are copied from build/ here and compared again by sign-off.
