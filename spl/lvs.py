@@ -312,6 +312,33 @@ def names(objects):
     return ", ".join(sorted(objects)[:3]) + (" ..." if len(objects) > 3 else "")
 
 
+def unmatched(pairs, describe=None):
+    result = []
+    for pair in pairs:
+        if pair.status() == db.NetlistCrossReference.Match:
+            continue
+        first, second = pair.first(), pair.second()
+        text = f"{first.expanded_name() if first else '-'}/{second.expanded_name() if second else '-'}"
+        if describe and first and second:
+            text += describe(first, second)
+        result.append(text)
+    return result
+
+
+def describe_devices(first, second):
+    """Parameters that differ between a layout and a schematic device."""
+    differ = []
+    for definition in first.device_class().parameter_definitions():
+        if not definition.is_primary:
+            continue
+        name = definition.name
+        if second.device_class().has_parameter(name):
+            a, b = first.parameter(name), second.parameter(name)
+            if abs(a - b) > 1e-9 * max(abs(a), abs(b), 1.0):
+                differ.append(f"{name} {a:g}/{b:g}")
+    return f" ({', '.join(differ)})" if differ else ""
+
+
 def unquote(text):
     return re.sub(r"\\(.)", lambda match: " " if match.group(1) == "n" else match.group(1), text)
 
@@ -376,12 +403,10 @@ def judge(result, run, top, expected_devices):
             top_pair = pair
         status = pair.status()
         if status != db.NetlistCrossReference.Match:
-            bad = lambda each: [f"{item.first().expanded_name() if item.first() else '-'}"
-                                f"/{item.second().expanded_name() if item.second() else '-'}"
-                                for item in each(pair) if item.status() != db.NetlistCrossReference.Match]
             detail = [f"{kind} {names(items)}" for kind, items in
-                      (("devices", bad(xref.each_device_pair)), ("nets", bad(xref.each_net_pair)),
-                       ("pins", bad(xref.each_pin_pair))) if items]
+                      (("devices", unmatched(xref.each_device_pair(pair), describe_devices)),
+                       ("nets", unmatched(xref.each_net_pair(pair))),
+                       ("pins", unmatched(xref.each_pin_pair(pair)))) if items]
             reasons.append(f"circuit {first.name} {status.to_s()}" + (f" ({'; '.join(detail)})" if detail else ""))
 
     for severity, message in entries:
