@@ -115,18 +115,18 @@ def device_count(text, top):
         elif current is not None:
             bodies[current].append(fields)
 
-    def count(name, depth=0):
+    def devices(name, depth=0):
         if depth > 50 or name not in bodies:
             raise LvsError(f"subcircuit {name} is undefined or recursive")
         total = 0
         for fields in bodies[name]:
             if fields[0][0] in "xX":
-                total += count([f for f in fields[1:] if "=" not in f][-1].upper(), depth + 1)
+                total += devices([item for item in fields[1:] if "=" not in item][-1].upper(), depth + 1)
             elif fields[0][0].isalpha():
                 total += 1
         return total
 
-    return count(top.upper())
+    return devices(top.upper())
 
 
 # ----------------------------------------------------------------- layout ---
@@ -277,17 +277,17 @@ def row_cells(name):
 
 @dataclass
 class Result:
-    name:            str
-    context:         str = ""
-    reasons:         list = field(default_factory=list)
-    ports:           list = field(default_factory=list)
-    layout_devices:  int = 0
+    name:              str
+    context:           str = ""
+    reasons:           list = field(default_factory=list)
+    ports:             list = field(default_factory=list)
+    layout_devices:    int = 0
     schematic_devices: int = 0
-    nets:            int = 0
-    layout_nets:     int = 0
-    schematic_nets:  int = 0
-    runner_exit:     int = None
-    seconds:         float = 0.0
+    nets:              int = 0       # matched
+    layout_nets:       int = 0
+    schematic_nets:    int = 0
+    runner_exit:       int = None
+    seconds:           float = 0.0
 
     @property
     def ok(self):
