@@ -80,6 +80,7 @@ include mk/char.mk
 include mk/block.mk
 include mk/rules.mk
 include mk/pins.mk
+include mk/lvs.mk
 
 # ------------------------------------------------------------------- views ---
 # Committed views are copied from build/ here and compared again by sign-off.
@@ -94,7 +95,7 @@ views: lef liberty verilog
 # later ones, so that CI prints every failure.
 
 STEP   := tools/step.sh
-CHECKS := check-rules check-pins
+CHECKS := check-rules check-pins lvs-klayout
 
 test: $(PREREQ)
 	@status=0; \
