@@ -164,6 +164,13 @@ def test_hand_count_of_inv_ra_x1():
     assert counts(CELL_LEF) == {"A": HAND_COUNT, "Y": HAND_COUNT}
 
 
+def test_template_pin_length_holds_two_pads():
+    via = pins.read_tech(TECH_LEF)
+    pad = max(max(pair) for pair in via.footprints(via.below)) * 2 / 1000
+    assert pad == pytest.approx(template.VIA2_PAD, abs=1e-9)
+    assert template.PIN_MIN_LENGTH == pytest.approx(2 * template.TRACK + pad, abs=1e-9)
+
+
 def test_committed_lef_passes(capsys):
     status, out, err = run_module(capsys, committed(CELL_LEF) and CELL_LEF)
     assert status == 0, out + err
