@@ -5,7 +5,7 @@ spl13hv row template and cells
 1. Template
 ===========
 
-The row template is the one of the plan, unchanged, and every number lives in ``spl/template.py``. Cells are 4.20 um high (ten Metal1 tracks of 0.42 um) and a whole number of 0.48 um sites wide, on the site ``spl13hv_site``. The VDD and VSS rails are Metal1, 0.44 um wide, centred on the top and bottom edges. Signal pins are vertical Metal2, 0.20 um wide, centred on a pin track at x = 0.24 + 0.48 k, and 1.08 um long on the cells drawn so far, so each crosses three Metal3 tracks.
+The row template is the one of the plan except for the signal pin length (section 2), and every number lives in ``spl/template.py``. Cells are 4.20 um high (ten Metal1 tracks of 0.42 um) and a whole number of 0.48 um sites wide, on the site ``spl13hv_site``. The VDD and VSS rails are Metal1, 0.44 um wide, centred on the top and bottom edges. Signal pins are vertical Metal2, 0.20 um wide, centred on a pin track at x = 0.24 + 0.48 k, and at least 1.13 um long. INV_RA_X1's pins run from y = 1.535 to 2.665 um, so each holds a Via2 on the three Metal3 tracks at y = 1.68, 2.10 and 2.52 um.
 
 The bands of the template are listed below with the rule that sets each edge.
 
@@ -39,6 +39,11 @@ TAP pSD over the NWell tie      hole       closed 0.35 um below the top edge; a 
 INV_RA_X1 width                 10 sites   the four NMOS need two diffusions (VSS has three devices),
                                            4.13 um of Activ with Act.b between them, and 0.135 um at
                                            each side, over the 4.32 um of 9 sites
+signal pin length               1.13 um    two Metal3 pitches (0.84 um) plus the Metal2 pad of a Via2
+                                           (0.19 um cut and 0.05 um end enclosure on both ends), so a
+                                           pin holds two pads wherever it sits; the plan's 1.04 um
+                                           left INV_RA_X1's 1.08 um pins one access point each, which
+                                           ``make check-pins`` reported
 ==============================  =========  ==========================================================
 
 3. INV_RA_X1

@@ -21,7 +21,7 @@ SET_RC = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ih
 
 # ------------------------------------------------------------------- grid ---
 
-SLEWS_NS      = (0.05, 0.2, 0.5, 1.0, 2.0, 4.0)    # 20 to 80 %
+SLEWS_NS      = (0.05, 0.2, 0.5, 1.0, 4.0)         # 20 to 80 %, 5 x 5 grid for the CI budget
 SMALL_LOAD_FF = 1.0
 FANOUTS       = (1, 4, 10, 20)                     # INV_RA_X1 inputs, each behind its wire
 WIRE_UM       = 100.0
