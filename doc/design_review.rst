@@ -72,9 +72,10 @@ change made to the plan and the check that covers it.
        Power and study rows run at the typical corner only, with that reason
        in the row.
      - CI wall time and the run count of each step, reported for every issue
-       (section 4 for this issue, with a 2-core run). The grid is sized from
-       these runs in step 2. The fast corner in step 7 (row
-       ``release1:corner:fast_3p60V_m40C``).
+       (section 4 for the first issue, with a 2-core run). The grid was
+       sized to 5 by 5 from measured runs in step 2 (section 6.3), where
+       ``.ci/run`` also prints the CPU time of every step. The fast corner in
+       step 7 (row ``release1:corner:fast_3p60V_m40C``).
    * - 2
      - Two-supply chain, bit 1, with a1 = 1, b1 = 0 and c1 = 1. Both carry
        stages were non-inverting, because CI passed two inverters, yet the
@@ -423,3 +424,247 @@ vary by several seconds between runs with the load of the machine, so the
      - ``.ci/run``
      - 121
      - 127
+
+6. Own checks of step 2
+=======================
+
+6.1 Checks
+----------
+
+Step 2 adds three checks that ``signoff run`` does not make. Each runs in the
+``checks`` step of ``make test`` and fails when it cannot run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Check
+     - What it proves
+     - Tests
+   * - ``make check-rules``
+     - Every device of every xschem netlist is ``sg13_hv_nmos`` or
+       ``sg13_hv_pmos`` and meets ``spl/rules.py``: length, width step,
+       least and greatest finger width, pass device width and keeper size.
+       Pass devices and keepers are found by their connections, and every
+       pass node must have exactly one keeper.
+     - ``tests/test_rule_check.py``: every limit just past and at the
+       limit (``tests/cases/rules/edits.toml``), the model name
+       ``nokit_nmos``, the keeper removed and doubled, six garbled
+       netlists, a missing netlist, and the real netlists.
+   * - ``make check-pins``
+     - Every signal pin of the cell LEF is centred on a Metal2 pin track and
+       holds at least two Via2 pads on Metal3 tracks, with the cut and
+       enclosures of the technology LEF. OpenROAD's ``pin_access`` on the
+       routed block leaves no pin without an access point. Misses are
+       printed as ``CELL PIN reason``.
+     - ``tests/test_pins.py``: a pin at exactly two points, one Metal3
+       pitch and one grid step shorter, 0.005 um off track, on Metal1;
+       the least count with unequal pins in both orders; ten garbled LEFs,
+       a missing LEF and four unreadable technology LEFs; the hand count of
+       INV_RA_X1; a walled-in pin, a missing and a garbled database on the
+       block side.
+   * - ``make lvs-klayout``
+     - The kit's KLayout LVS deck finds every cell and the merged block
+       equal to their xschem netlists. The result is read from each lvsdb
+       (every circuit pair ``Match``, no error or warning entry) and from
+       the deck's log, because the kit's runner exits 0 on a mismatch.
+     - ``tests/test_lvs.py``: a device width changed, two gate nets
+       swapped and two pins swapped (``tests/cases/lvs/``), each failing
+       while the runner exits 0; a missing layout, netlist and runner; an
+       absent, garbled, cut or incomplete lvsdb; a runner that crashes,
+       exits 1 or times out.
+
+The fault ``tests/faults/pin_off_track.patch`` draws pin A of INV_RA_X1
+0.005 um right of its track. Under the ``faults`` check of ``signoff run``,
+``make check-pins`` exits 2 and prints ``off track``. The LEF writer
+refuses such a pin by itself, so the fault's build writes the LEF with
+``tests/faults/lef_unchecked.py``, which uses the product's writer without its
+template check and marks the file in its first line.
+
+6.2 Findings
+------------
+
+The new checks found the cases below on the design as landed. Each was
+mended or is listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - No.
+     - Finding
+     - Change
+     - Covered by
+   * - 1
+     - Pins A and Y of INV_RA_X1 (1.08 um long) held one Via2 access point
+       each, not two. The Metal2 pad of a Via2 is 0.29 um long (0.19 um cut
+       and 0.05 um end enclosure), so the pads on the tracks at y = 1.68 and
+       2.52 um overhung the pin ends by 0.025 um. The plan's least pin length
+       of 1.04 um cannot hold two pads wherever a pin sits.
+     - The least pin length is 2 x 0.42 + 0.29 = 1.13 um
+       (``spl/template.py``), and both pins run from y = 1.535 to 2.665 um,
+       which holds three pads.
+     - ``make check-pins`` and ``tests/test_pins.py``
+       (``test_hand_count_of_inv_ra_x1``,
+       ``test_template_pin_length_holds_two_pads``,
+       ``test_committed_lef_passes``).
+   * - 2
+     - The kit's LVS runner exits 0 on a mismatch, purges a cell without
+       devices (TAP, FILL1) so that nothing is compared, leaves the bulk
+       nets of a tapless cell floating, and reads the kit symbols' ``X``
+       device lines as empty subcircuits.
+     - ``spl/lvs.py`` reads the lvsdb, compares each cell in a short row
+       with a TAP and with the labels of the cell under test only, writes
+       the transistors as ``M`` lines, and compares the block flat.
+     - ``tests/test_lvs.py``
+       (``test_width_change_fails_while_runner_exits_0``,
+       ``test_netlist_equals_xschem_lvs_format``).
+   * - 3
+     - OpenROAD's ``pin_access`` reaches a pin 0.005 um off its track with
+       an off-grid via, so the block part of ``make check-pins`` cannot see
+       the off-track fault. Only the LEF part catches it.
+     - none
+     - ``test_router_reaches_pin_off_track`` records the behaviour.
+   * - 4
+     - ``pin_access`` stops with an error at the first unreachable pin, so
+       the block part lists one miss where there may be several.
+     - none
+     - ``test_blocked_pin_fails``.
+
+6.3 CI budget
+-------------
+
+``.ci/run`` now prints the CPU time (user and system, children included) of
+every step and of the whole run. The runs below were made on clean clones of
+main at commit cbf7423 with an empty HOME, once on the machine's 8 cores and
+once under ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 10 10 10 10
+
+   * - Step
+     - Runs
+     - 8 cores, wall (s)
+     - 8 cores, CPU (s)
+     - 2 cores, wall (s)
+     - 2 cores, CPU (s)
+   * - cells
+     - 3 xschem netlists, 3 KLayout layouts, LEF, 3 ``signoff extract``
+     - 19.1
+     - 21.9
+     - 17.0
+     - 17.3
+   * - liberty
+     - 2 ngspice runs (26 transients) at each of 2 corners, Liberty and
+       Verilog
+     - 15.9
+     - 15.9
+     - 15.6
+     - 15.6
+   * - block
+     - xschem, one OpenROAD flow, one KLayout GDS merge
+     - 2.6
+     - 3.7
+     - 2.3
+     - 2.5
+   * - checks
+     - ``make check-rules check-pins lvs-klayout`` (4 KLayout LVS runs)
+     - 12.1
+     - 32.6
+     - 17.2
+     - 28.4
+   * - unit
+     - 295 pytest tests
+     - 70.2
+     - 99.6
+     - 71.9
+     - 104.1
+   * - signoff
+     - ``signoff run signoff/spl13hv.toml``, whole
+     - 43.3
+     - 131.2
+     - 70.9
+     - 117.6
+   * - total
+     - ``.ci/run``
+     - 165
+     - 307
+     - 197
+     - 287
+
+One characterisation run, the grid of INV_RA_X1's only arc, took 5.9 s
+(typ_3p30V_25C) and 6.8 s (slow_3p00V_125C) for 25 transients, with both
+edges in each, when its deck was run again alone in ngspice. The grid of
+6 slews by 5 loads that the first issue used took 7.1 s and 6.1 s for 30
+transients. The same deck with four INV_RA_X1 in a chain as the device
+under test (28 devices) took 34.1 s for 30 transients, so the time of a run
+grows slightly faster than its device count.
+
+The first release holds 15 cells, 11 of them with arcs. With the transistor
+counts that the plan estimates, their arc plans give 1,184 device-sweeps a
+corner (the sum over every sweep of the devices
+of its cell), against 7 for INV_RA_X1. FA_X1 and CMOS_FA_X1 alone give
+twelve sweeps each. At 0.84 to 1.0 s per device-sweep on the 5 by 5 grid,
+the two corners take 33 to 40 core-minutes. The plan's other grid, 6 by 6,
+would take 48 to 58.
+
+The estimate below scales each measured step of the 2-core run to the first
+release. It is an extrapolation, not a run. Sign-off's CPU time was split by
+the share of its checks' times. The layout checks were scaled with the cell
+count and 1.5 for the larger cells, ``arcs`` with the device-sweeps,
+``logic`` with the input vectors times the devices of each cell (1,090
+against 14), ``spec`` by 40 for the static benches, and ``faults`` with the
+five faults of the release. The sign-off line is the least certain one, and
+the first run with XOR2_X1 and FA_X1 in step 3 gives a measured figure for
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 12 12 12
+
+   * - Item
+     - Scaled by
+     - now (core-min)
+     - first release (core-min)
+     - budget (core-min)
+   * - install, netlist, layout, LEF
+     - cell count, twice for the larger cells
+     - 0.3
+     - 3
+     - 5
+   * - characterisation
+     - device-sweeps, measured time per device-sweep
+     - 0.3
+     - 33 to 40
+     - 30
+   * - block flow
+     - four adders instead of one chain
+     - 0.04
+     - 0.2
+     - 5
+   * - own checks and unit tests
+     - cell count for LVS, twice the unit tests
+     - 2.2
+     - 6
+     - 10
+   * - ``signoff run``, whole
+     - as the paragraph above
+     - 2.0
+     - about 68
+     - 60
+   * - total
+     -
+     - 4.8
+     - 110 to 117
+     - 120
+
+The grid is therefore set to 5 slews (0.05, 0.2, 0.5, 1.0 and 4.0 ns) by
+5 loads (1 fF and 1, 4, 10 and 20 INV_RA_X1 inputs behind 100 um of Metal2),
+the smaller of the plan's two sizes. The 2.0 ns slew was dropped, because a
+slow input edge into a small load is the costliest point of a sweep. On this
+estimate the whole run fits 120 core-minutes with 3 to 10 to spare, but
+characterisation is 3 to 10 core-minutes over its own line and sign-off
+about 8 over its own, and both take them from the margin. The fast corner
+would add another 17 to 20 core-minutes and does not fit, so it stays on the
+pending list until a measured run shows room.
