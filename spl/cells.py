@@ -20,6 +20,7 @@ CELLS = {
         Cell("TAP",       sites=4, kind="tap"),
         Cell("FILL1",     sites=1, kind="fill"),
         Cell("INV_RA_X1", sites=10, inputs=("A",), outputs={"Y": "!A"}),
+        Cell("XOR2_X1",   sites=14, inputs=("A", "B"), outputs={"Y": "A^B"}),
     )
 }
 
