@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {adder4    chain of sixteen INV_RA_X1, taps after stages 4, 8 and 12} 0 -260 0 0 0.4 0.4 {}
+T {adder4    chain of sixteen INV_RA_X1, taps after stages 4, 8 and 12; P = Y4 ^ Y12 from XOR2_X1} 0 -260 0 0 0.4 0.4 {}
 T {stages 1 to 8} 60 -140 0 0 0.3 0.3 {}
 T {stages 9 to 16} 60 160 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -200 0 0 {name=p1 lab=A}
@@ -12,6 +12,7 @@ C {opin.sym} 200 -200 0 0 {name=p2 lab=Y}
 C {opin.sym} 300 -200 0 0 {name=p3 lab=Y4}
 C {opin.sym} 400 -200 0 0 {name=p4 lab=Y8}
 C {opin.sym} 500 -200 0 0 {name=p5 lab=Y12}
+C {opin.sym} 600 -200 0 0 {name=p8 lab=P}
 C {iopin.sym} 700 -200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 800 -200 0 0 {name=p7 lab=VSS}
 C {INV_RA_X1/INV_RA_X1.sym} 100 0 0 0 {name=x1}
@@ -94,3 +95,9 @@ C {lab_pin.sym} 1180 300 0 0 {name=l61 lab=n15}
 C {lab_pin.sym} 1260 300 0 1 {name=l62 lab=Y}
 C {lab_pin.sym} 1220 270 3 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1220 330 1 1 {name=l64 lab=VSS}
+C {XOR2_X1/XOR2_X1.sym} 1380 300 0 0 {name=x17}
+C {lab_pin.sym} 1340 290 0 0 {name=l65 lab=Y4}
+C {lab_pin.sym} 1340 310 0 0 {name=l66 lab=Y12}
+C {lab_pin.sym} 1420 300 0 1 {name=l67 lab=P}
+C {lab_pin.sym} 1380 270 3 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 1380 330 1 1 {name=l69 lab=VSS}

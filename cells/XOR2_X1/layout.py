@@ -142,7 +142,7 @@ def build():
     # --------------------------------------------------------------- pins ---
 
     via_across(cell, T.pin_x(1), LANE_A)
-    cell.pin("A", 1, LANE_A - 0.145, LANE_A - 0.145 + T.PIN_MIN_LENGTH)
+    cell.pin("A", 1, LANE_A - 0.145, 2.665)
     via_across(cell, T.pin_x(3), LANE_BN)
     cell.pin("B", 3, 1.535, 2.665)
     cell.pin("Y", 11, 1.535, 2.665, vias=[1.70])
