@@ -15,12 +15,20 @@ BENCH = ROOT / "benches" / "static.sp"
 CASES = Path(__file__).parent / "cases" / "static"
 
 CELL        = "INV_RA_X1"
+XOR         = "XOR2_X1"
+BENCH_CELLS = (CELL, XOR)
 PASS_LOAD   = "1n"
 RATIO_LOW   = 0.75
 RATIO_HIGH  = 1.33
 CLEAN_SHARE = 0.01     # clean figure at most this share of the bound
 
-BOUND_PA = next(row["max"] for row in LIMIT_TABLE["spec"] if row["name"] == f"static_{CELL}")
+
+
+def bound_pa(cell):
+    return next(row["max"] for row in LIMIT_TABLE["spec"] if row["name"] == f"static_{cell}")
+
+
+BOUND_PA = bound_pa(CELL)
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -98,9 +106,11 @@ def without_keeper(netlist_text):
 
 # ------------------------------------------------------------- simulation ---
 
-def run_bench(folder, corner, netlist):
+def run_bench(folder, corner, netlist, cell=CELL):
+    """The bench with `netlist` in place of the extracted netlist of `cell`."""
+    others = "".join(f".include {extracted_netlist(name)}\n" for name in BENCH_CELLS if name != cell)
     body = BENCH.read_text().split("\n", 1)[1]
-    return figure(ngspice(folder, header(BENCH.name, corner, netlist) + body), CELL)
+    return figure(ngspice(folder, header(BENCH.name, corner, netlist) + others + body), cell)
 
 
 def run_forced(folder, corner, netlist):
@@ -208,11 +218,12 @@ def test_devices_refused(case, finder):
         finder((CASES / f"{case}.spice").read_text())
 
 
+@pytest.mark.parametrize("cell", BENCH_CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_clean_cell(corner, netlist, tmp_path):
-    current = run_bench(tmp_path, CORNERS[corner], netlist)
-    print(f"{corner}: {CELL} clean {current:.4g} pA")
-    assert 0 <= current <= CLEAN_SHARE * BOUND_PA
+def test_clean_cell(corner, cell, tmp_path):
+    current = run_bench(tmp_path, CORNERS[corner], extracted_netlist(cell), cell)
+    print(f"{corner}: {cell} clean {current:.4g} pA")
+    assert 0 <= current <= CLEAN_SHARE * bound_pa(cell)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -224,3 +235,12 @@ def test_missing_keeper(corner, keeperless, tmp_path):
 
     assert bench > BOUND_PA
     assert RATIO_LOW <= bench / forced <= RATIO_HIGH
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_xor2_missing_keeper(corner, tmp_path):
+    keeperless = tmp_path / f"{XOR}.spice"
+    keeperless.write_text(without_keeper(extracted_netlist(XOR).read_text()))
+    bench = run_bench(tmp_path / "bench", CORNERS[corner], keeperless, XOR)
+    print(f"{corner}: {XOR} without keeper, bench {bench:.4g} pA")
+    assert bench > bound_pa(XOR)
