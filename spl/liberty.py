@@ -19,6 +19,7 @@ TIME_UNIT    = "1ns"
 LEAKAGE_UNIT = "1pW"
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DELAYS = ("cell_rise", "cell_fall")
 POWERS = ("rise_power", "fall_power")
 
 
@@ -240,7 +241,8 @@ def _write_logic(out, cell, data, results):
             condition = f" when {arc['when']}" if arc["when"] else ""
             for table in TABLES:
                 where = f"{cell.name} {arc['input']} to {pin}{condition}, {table}"
-                out.table(table, _table_name(results), _checked_table(arc[table], where))
+                earliest = _ramp_starts(results) if table in DELAYS else None
+                out.table(table, _table_name(results), _checked_table(arc[table], where, earliest))
             out.close()
         for arc in arcs:
             out.open("internal_power ()")
@@ -255,18 +257,37 @@ def _write_logic(out, cell, data, results):
 
 
 def _positive(value, where):
-    """A delay, transition or capacitance; zero, negative or not a number is refused."""
+    """A transition or capacitance; zero, negative or not a number is refused."""
     number = isinstance(value, (int, float)) and not isinstance(value, bool)
     if not number or not math.isfinite(value) or value <= 0:
         raise LibertyError(f"{where} is {value!r}, not a positive number")
     return value
 
 
-def _checked_table(values, where):
+def _checked_table(values, where, earliest=None):
+    """Transitions must be positive. A delay must only follow the start of its
+    input ramp, given for each slew row in `earliest`."""
     for row, line in enumerate(values):
         for column, value in enumerate(line):
-            _positive(value, f"{where} at slew {row}, load {column}")
+            point = f"{where} at slew {row}, load {column}"
+            if earliest is None:
+                _positive(value, point)
+            else:
+                _after(value, earliest[row], point)
     return values
+
+
+def _after(value, earliest, where):
+    number = isinstance(value, (int, float)) and not isinstance(value, bool)
+    if not number or not math.isfinite(value) or value <= earliest:
+        raise LibertyError(f"{where} is {value!r}, not a number after the input ramp starts at {earliest:g}")
+    return value
+
+
+def _ramp_starts(results):
+    """Time from the input ramp's start to its delay threshold, negated, for each slew."""
+    thresholds = results["thresholds"]
+    return [-slew / thresholds["ramp_share"] * thresholds["delay"] / 100 for slew in results["slews"]]
 
 
 def _rails(cell):

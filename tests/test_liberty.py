@@ -118,14 +118,38 @@ def inverter(results):
     return results["cells"]["INV_RA_X1"]
 
 
-@pytest.mark.parametrize("table", liberty.TABLES)
+@pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
 @pytest.mark.parametrize("value", [0.0, -0.01, float("nan"), None])
-def test_non_positive_delay_or_transition_fails(table, value):
+def test_non_positive_transition_fails(table, value):
     corner = typical_corner()
     results = synthetic_results(corner)
     inverter(results)["arcs"][0][table][2][3] = value
     with pytest.raises(liberty.LibertyError, match=f"INV_RA_X1 A to Y, {table} at slew 2, load 3"):
         liberty.write_library(results, corner)
+
+
+# The slew of row 2 is 0.5 ns, so its ramp reaches 50 % 0.417 ns after it starts
+@pytest.mark.parametrize("table", liberty.DELAYS)
+@pytest.mark.parametrize("value", [-0.42, -5.0, float("nan"), float("inf"), None])
+def test_delay_before_the_ramp_or_not_a_number_fails(table, value):
+    corner = typical_corner()
+    results = synthetic_results(corner)
+    inverter(results)["arcs"][0][table][2][3] = value
+    with pytest.raises(liberty.LibertyError, match=f"INV_RA_X1 A to Y, {table} at slew 2, load 3"):
+        liberty.write_library(results, corner)
+
+
+# An input whose threshold sits below 50 % switches the output before the
+# middle of a slow ramp, as XOR2_X1 does from A at 4 ns and 1 fF.
+@pytest.mark.parametrize("table", liberty.DELAYS)
+@pytest.mark.parametrize("value", [-0.41, 0.0])
+def test_delay_after_the_ramp_starts_is_written(table, value):
+    corner = typical_corner()
+    results = synthetic_results(corner)
+    inverter(results)["arcs"][0][table][2][3] = value
+    library = liberty.read_liberty(liberty.write_library(results, corner))
+    timing = library.one("cell", "INV_RA_X1").one("pin", "Y").one("timing")
+    assert liberty.table_values(timing.one(table))[2][3] == value
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
