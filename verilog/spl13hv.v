@@ -28,3 +28,20 @@ module INV_RA_X1 (A, Y);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module XOR2_X1 (A, B, Y);
+  input  A;
+  input  B;
+  output Y;
+
+  assign Y = A ^ B;
+
+  specify
+    if (~B) (A => Y) = (0.342, 0.440);
+    if (B) (A => Y) = (0.407, 0.419);
+    if (~A) (B => Y) = (0.395, 0.432);
+    if (A) (B => Y) = (0.477, 0.465);
+  endspecify
+endmodule
+`endcelldefine
