@@ -366,7 +366,8 @@ def test_router_reaches_pin_off_track(tmp_path, capsys):
 
 def test_routed_block_passes(tmp_path):
     odb = ROOT / "build" / "adder4" / "adder4.odb"
-    made = subprocess.run(["make", "-s", str(odb.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
+    # The whole block target, because remaking the database alone deletes the block GDS.
+    made = subprocess.run(["make", "-s", "block"], cwd=ROOT, capture_output=True, text=True)
     assert made.returncode == 0, made.stdout + made.stderr
     status, output, lines, found = run_block(tmp_path, odb)
     assert status == 0, output
