@@ -20,6 +20,8 @@ CELLS = {
         Cell("TAP",       sites=4, kind="tap"),
         Cell("FILL1",     sites=1, kind="fill"),
         Cell("INV_RA_X1", sites=10, inputs=("A",), outputs={"Y": "!A"}),
+        Cell("FA_X1",     sites=32, inputs=("A", "B", "CI"),
+             outputs={"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"}),
     )
 }
 
