@@ -184,7 +184,7 @@ def build():
     route.contact(s_b, 2)
     route.via(T.pin_x(4), LANE[2])
     route.lane(2, s_b - 0.24, T.pin_x(4) + 0.34)
-    cell.pin("B", 4, 1.485, 2.615)
+    cell.pin("B", 4, 1.485, 2.665)
 
     # ---------------------------------------------------------------- A ---
 
@@ -192,7 +192,7 @@ def build():
     x_a = route.rise(mnx1, 2)
     route.via(T.pin_x(7), LANE[2])
     route.lane(2, s_a - 0.13, x_a + 0.13)
-    cell.pin("A", 7, 1.485, 2.615)
+    cell.pin("A", 7, 1.485, 2.665)
 
     # --------------------------------------------------------------- AN ---
 
@@ -244,7 +244,7 @@ def build():
     route.contact(s_ci, 4)
     route.via(T.pin_x(17), LANE[4])
     route.lane(4, s_ci - 0.13, T.pin_x(17) + 0.145)
-    cell.pin("CI", 17, 1.485, 2.615)
+    cell.pin("CI", 17, 1.485, 2.665)
 
     # --------------------------------------------------------------- CB ---
 
