@@ -28,3 +28,37 @@ module INV_RA_X1 (A, Y);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module FA_X1 (A, B, CI, S, CO);
+  input  A;
+  input  B;
+  input  CI;
+  output S;
+  output CO;
+
+  assign S = (A ^ B) ^ CI;
+  assign CO = ((A & B) | (A & CI)) | (B & CI);
+
+  specify
+    if (~B & ~CI) (A => S) = (0.622, 0.920);
+    if (~B & CI) (A => S) = (0.874, 0.724);
+    if (B & ~CI) (A => S) = (0.782, 0.859);
+    if (B & CI) (A => S) = (0.799, 0.877);
+    if (~A & ~CI) (B => S) = (0.689, 0.863);
+    if (~A & CI) (B => S) = (0.816, 0.787);
+    if (A & ~CI) (B => S) = (0.784, 0.918);
+    if (A & CI) (B => S) = (0.860, 0.878);
+    if (~A & ~B) (CI => S) = (0.440, 0.480);
+    if (~A & B) (CI => S) = (0.559, 0.526);
+    if (A & ~B) (CI => S) = (0.560, 0.526);
+    if (A & B) (CI => S) = (0.440, 0.480);
+    if (~B & CI) (A => CO) = (0.395, 0.884);
+    if (B & ~CI) (A => CO) = (0.770, 0.437);
+    if (~A & CI) (B => CO) = (0.649, 0.827);
+    if (A & ~CI) (B => CO) = (0.830, 0.839);
+    if (~A & B) (CI => CO) = (0.410, 0.465);
+    if (A & ~B) (CI => CO) = (0.411, 0.465);
+  endspecify
+endmodule
+`endcelldefine
