@@ -20,7 +20,18 @@ RATIO_LOW   = 0.75
 RATIO_HIGH  = 1.33
 CLEAN_SHARE = 0.01     # clean figure at most this share of the bound
 
-BOUND_PA = next(row["max"] for row in LIMIT_TABLE["spec"] if row["name"] == f"static_{CELL}")
+ADDER       = "FA_X1"
+ADDER_NODES = ("xn", "sn", "con")     # restoring inputs, each with its own keeper
+
+
+def bound(cell):
+    return next(row["max"] for row in LIMIT_TABLE["spec"] if row["name"] == f"static_{cell}")
+
+
+BOUND_PA = bound(CELL)
+
+# Every cell that the bench instantiates needs its netlist in the deck.
+BENCH_CELLS = sorted(set(re.findall(r"^X\S+\s.*\s(\S+)\s*$", BENCH.read_text(), re.M)))
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -88,8 +99,14 @@ def pass_device(netlist_text):
                 "pass device (NMOS, gate A, terminal on VDD)")
 
 
-def without_keeper(netlist_text):
-    line = keeper(netlist_text)["line"]
+def keepers(netlist_text):
+    return [device for device in devices(netlist_text)
+            if device["model"] == rules.PMOS_MODEL
+            and rules.KEEPER_L_MIN <= length_um(device) <= rules.KEEPER_L_MAX]
+
+
+def without_keeper(netlist_text, device=None):
+    line = (device or keeper(netlist_text))["line"]
     lines = netlist_text.splitlines()
     kept = [text for text in lines if text != line]
     assert len(lines) - len(kept) == 1
@@ -98,9 +115,10 @@ def without_keeper(netlist_text):
 
 # ------------------------------------------------------------- simulation ---
 
-def run_bench(folder, corner, netlist):
+def run_bench(folder, corner, netlist, cell=CELL):
     body = BENCH.read_text().split("\n", 1)[1]
-    return figure(ngspice(folder, header(BENCH.name, corner, netlist) + body), CELL)
+    others = "".join(f".include {extracted_netlist(name)}\n" for name in BENCH_CELLS if name != cell)
+    return figure(ngspice(folder, header(BENCH.name, corner, netlist) + others + body), cell)
 
 
 def run_forced(folder, corner, netlist):
@@ -224,3 +242,25 @@ def test_missing_keeper(corner, keeperless, tmp_path):
 
     assert bench > BOUND_PA
     assert RATIO_LOW <= bench / forced <= RATIO_HIGH
+
+
+# -------------------------------------------------------------- full adder ---
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clean_adder(corner, tmp_path):
+    current = run_bench(tmp_path, CORNERS[corner], extracted_netlist(ADDER), ADDER)
+    print(f"{corner}: {ADDER} clean {current:.4g} pA")
+    assert 0 <= current <= CLEAN_SHARE * bound(ADDER)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("node", ADDER_NODES)
+def test_adder_keeper_removed(corner, node, tmp_path):
+    text = extracted_netlist(ADDER).read_text()
+    device = only([device for device in keepers(text) if node in (device["drain"], device["source"])],
+                  f"keeper on {node}")
+    path = tmp_path / f"{ADDER}.spice"
+    path.write_text(without_keeper(text, device))
+    current = run_bench(tmp_path / "bench", CORNERS[corner], path, ADDER)
+    print(f"{corner}: {ADDER} without the keeper on {node}, {current:.4g} pA")
+    assert current > bound(ADDER)
