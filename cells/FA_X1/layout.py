@@ -13,17 +13,25 @@ from spl.cells import CELLS
 
 T = L.T
 
-# ---------------------------------------------------------------- tracks ---
-# Horizontal Metal1 lanes between the device rows. The pitch of 0.37 um lets
-# a Via1 pad sit on any lane. T6 exists only under the keepers.
+# ----------------------------------------------------------------- lanes ---
+# Horizontal Metal1 lanes between the device rows. At a pitch of 0.37 um a
+# Via1 pad fits on any lane next to a used one. Lane 6 lies under the keepers
+# only, where the PMOS row leaves room.
 
-LANE = {1: 1.26, 2: 1.63, 3: 2.00, 4: 2.37, 5: 2.74, 6: 3.12}
-WIRE = 0.16
+LANE       = {1: 1.26, 2: 1.63, 3: 2.00, 4: 2.37, 5: 2.74, 6: 3.12}
+WIRE       = 0.16
+PAD        = 0.145    # half length of a Via1 pad, Metal1 and Metal2
 
-ROW_N = 0.70     # Via1 height on a 0.60 um NMOS column, below its contact
-ROW_N_WIDE = 0.80
-ROW_P = 3.40
+ROW_N      = 0.70     # Via1 on a 0.60 um NMOS column
+ROW_N_WIDE = 0.80     # Via1 on a 0.80 um NMOS column, between its contacts
+ROW_P      = 3.40
 ROW_KEEPER = 3.65
+PIN_LOW    = 1.485    # input pins, three Metal3 tracks each
+PIN_HIGH   = 2.665
+
+
+def centre(device):
+    return (device.gate[0] + device.gate[1]) / 2
 
 
 class Router:
@@ -38,7 +46,7 @@ class Router:
         self.cell.m1(x - WIRE / 2, y1, x + WIRE / 2, y2)
 
     def via(self, x, y, flat=True):
-        """Via1 with its Metal1 pad long in x (flat) or in y, and a Metal2 pad long in y."""
+        """Via1 with its Metal1 pad long in x (flat) or in y."""
         half = L.VIA1 / 2
         self.cell.shape("Via1", x - half, y - half, x + half, y + half)
         wide, narrow = half + L.VIA1_M1_END, half + L.VIA1_M1
@@ -50,25 +58,25 @@ class Router:
                      x + half + L.VIA1_M2, y + half + L.VIA1_M2_END)
 
     def jumper(self, track, ends, flat=()):
-        """Metal2 on pin track `track` with a Via1 at each y of `ends`."""
+        """Metal2 on a pin track with a Via1 at each height in `ends`."""
         x = T.pin_x(track)
         for y in ends:
             self.via(x, y, flat=y in flat)
         half = T.PIN_WIDTH / 2
-        self.cell.m2(x - half, min(ends) - 0.145, x + half, max(ends) + 0.145)
+        self.cell.m2(x - half, min(ends) - PAD, x + half, max(ends) + PAD)
         return x
 
     def stub(self, x_column, x_via, y):
-        """Metal1 in a device row from a column to a Via1 pad beside it."""
+        """Metal1 in a device row from a source or drain column to a Via1 pad."""
         left = min(x_column - WIRE / 2, x_via - 0.105)
         right = max(x_column + WIRE / 2, x_via + 0.105)
-        self.cell.m1(left, y - 0.145, right, y + 0.145)
+        self.cell.m1(left, y - PAD, right, y + PAD)
 
     def contact(self, x, k):
         self.cell.poly_contact(x, LANE[k], horizontal=True)
 
     def stripe(self, nmos, pmos):
-        """Gate poly of an inverter across the band, over both gates' x ranges."""
+        """Gate poly of an inverter across the band, over both gates."""
         x1 = min(nmos.gate[0], pmos.gate[0])
         x2 = max(nmos.gate[1], pmos.gate[1])
         self.cell.poly(x1, nmos.top + 0.10, x2, pmos.y - 0.10)
@@ -76,23 +84,14 @@ class Router:
 
     def rise(self, nmos, k):
         """Gate poly of a pass NMOS up to a contact on lane k."""
-        x = (nmos.gate[0] + nmos.gate[1]) / 2
         self.cell.poly(nmos.gate[0], nmos.top, nmos.gate[1], LANE[k])
-        self.contact(x, k)
-        return x
+        self.contact(centre(nmos), k)
+        return centre(nmos)
 
     def drop(self, keeper, x, k=6):
-        """Gate poly of a keeper down to a contact on lane k at x."""
+        """Gate poly of a keeper down to a contact on lane k."""
         self.cell.poly(x - 0.15, LANE[k], x + 0.15, keeper.y)
         self.contact(x, k)
-
-
-def left(device):
-    return device.left
-
-
-def right(device):
-    return device.right
 
 
 def build():
@@ -136,14 +135,14 @@ def build():
 
     # ------------------------------------------------------------- rails ---
 
-    for x, device in ((left(mn5), mn5), (right(mn3), mn3), (right(mn4), mn4),
-                      (right(mn7), mn7), (right(mn10), mn10)):
+    for x, device in ((mn5.left, mn5), (mn3.right, mn3), (mn4.right, mn4),
+                      (mn7.right, mn7), (mn10.right, mn10)):
         cell.rail_to(x - 0.08, x + 0.08, device.y, "VSS")
-    for x, device in ((left(mp5), mp5), (right(mp3), mp3), (left(mpk1), mpk1), (right(mp4), mp4),
-                      (right(mp7), mp7), (right(mpk2), mpk2), (right(mp10), mp10)):
+    for x, device in ((mp5.left, mp5), (mp3.right, mp3), (mpk1.left, mpk1), (mp4.right, mp4),
+                      (mp7.right, mp7), (mpk2.right, mpk2), (mp10.right, mp10)):
         cell.rail_to(x - 0.08, x + 0.08, device.top, "VDD")
 
-    # -------------------------------------------------------------- gates ---
+    # ------------------------------------------------------ inverter gates ---
 
     s_xn = route.stripe(mn5, mp5)
     s_b = route.stripe(mn3, mp3)
@@ -155,157 +154,162 @@ def build():
     s_con = route.stripe(mn10, mp10)
     s_sn = route.stripe(mn9, mp9)
 
-    # --------------------------------------------------------------- XN ---
+    # ---------------------------------------------------------------- XN ---
 
     route.contact(s_xn, 3)
     x = route.jumper(9, [ROW_N, LANE[3], ROW_KEEPER], flat=[LANE[3]])
-    route.stub(right(mnx2), x, ROW_N)
-    route.stub(right(mpk1), x, ROW_KEEPER)
-    route.lane(3, s_xn - 0.13, x + 0.145)
+    route.stub(mnx2.right, x, ROW_N)
+    route.stub(mpk1.right, x, ROW_KEEPER)
+    route.lane(3, s_xn - 0.13, x + PAD)
 
-    # ---------------------------------------------------------------- P ---
-    # One lane from MN5's drain to the carry pass gate; MPK1 takes it from
+    # ----------------------------------------------------------------- P ---
+    # Lane 1 runs from MN5's drain to the carry pass gate. MPK1 takes P from
     # lane 6 under the keeper.
 
     x = route.jumper(2, [ROW_N_WIDE, LANE[1], ROW_P], flat=[LANE[1]])
-    route.stub(right(mn5), x, ROW_N_WIDE)
-    route.stub(right(mp5), x, ROW_P)
-    cell.m1(right(mn5) - WIRE / 2, ROW_N_WIDE - 0.145, x + 0.145, LANE[1] + 0.105)
+    route.stub(mn5.right, x, ROW_N_WIDE)
+    route.stub(mp5.right, x, ROW_P)
+
+    # The pad on lane 1 overlaps the top of MN5's wide drain column; the fill
+    # closes the notch between them.
+    cell.m1(mn5.right - WIRE / 2, ROW_N_WIDE - PAD, x + PAD, LANE[1] + 0.105)
+
     route.contact(s_p, 1)
     route.rise(mns1, 1)
     route.rise(mnc1, 1)
     x_k1 = route.jumper(10, [LANE[1], LANE[6]], flat=[LANE[1], LANE[6]])
     route.drop(mpk1, mpk1.gate[1] - 0.15)
-    route.lane(6, mpk1.gate[1] - 0.28, x_k1 + 0.145)
-    route.lane(1, x - 0.145, route_center(mnc1) + 0.13)
+    route.lane(6, mpk1.gate[1] - 0.28, x_k1 + PAD)
+    route.lane(1, x - PAD, centre(mnc1) + 0.13)
 
-    # ---------------------------------------------------------------- B ---
+    # ----------------------------------------------------------------- B ---
 
     route.contact(s_b, 2)
     route.via(T.pin_x(4), LANE[2])
     route.lane(2, s_b - 0.24, T.pin_x(4) + 0.34)
-    cell.pin("B", 4, 1.485, 2.665)
+    cell.pin("B", 4, PIN_LOW, PIN_HIGH)
 
-    # ---------------------------------------------------------------- A ---
+    # ----------------------------------------------------------------- A ---
 
     route.contact(s_a, 2)
     x_a = route.rise(mnx1, 2)
     route.via(T.pin_x(7), LANE[2])
     route.lane(2, s_a - 0.13, x_a + 0.13)
-    cell.pin("A", 7, 1.485, 2.665)
+    cell.pin("A", 7, PIN_LOW, PIN_HIGH)
 
-    # --------------------------------------------------------------- AN ---
+    # ---------------------------------------------------------------- AN ---
 
     x = route.jumper(6, [ROW_N, LANE[5]], flat=[LANE[5]])
-    route.stub(right(mn1), x, ROW_N)
-    route.column(right(mp1), LANE[5] - WIRE / 2, mp1.y)
+    route.stub(mn1.right, x, ROW_N)
+    route.column(mp1.right, LANE[5] - WIRE / 2, mp1.y)
     route.rise(mnx2, 5)
     x_end = route.jumper(26, [ROW_N, LANE[5]], flat=[LANE[5]])
-    route.stub(right(mnc2), x_end, ROW_N)
-    route.lane(5, x - 0.145, x_end + 0.145)
+    route.stub(mnc2.right, x_end, ROW_N)
+    route.lane(5, x - PAD, x_end + PAD)
 
-    # --------------------------------------------------------------- BN ---
+    # ---------------------------------------------------------------- BN ---
 
     x = route.jumper(3, [ROW_N, LANE[4], ROW_P], flat=[LANE[4]])
-    route.stub(left(mn3), x, ROW_N)
-    route.stub(left(mp3), x, ROW_P)
-    x2 = route.jumper(8, [ROW_N, LANE[4]], flat=[LANE[4]])
-    route.stub(left(mnx2), x2, ROW_N)
+    route.stub(mn3.left, x, ROW_N)
+    route.stub(mp3.left, x, ROW_P)
+    x_chain = route.jumper(8, [ROW_N, LANE[4]], flat=[LANE[4]])
+    route.stub(mnx2.left, x_chain, ROW_N)
     route.contact(s_bn, 4)
-    route.lane(4, x - 0.145, s_bn + 0.13)
+    route.lane(4, x - PAD, s_bn + 0.13)
 
-    # --------------------------------------------------------------- BB ---
+    # ---------------------------------------------------------------- BB ---
 
     x = route.jumper(11, [ROW_N, ROW_P])
-    route.stub(right(mnx1), x, ROW_N)
-    route.stub(left(mp4), x, ROW_P)
+    route.stub(mnx1.right, x, ROW_N)
+    route.stub(mp4.left, x, ROW_P)
 
-    # --------------------------------------------------------------- PN ---
+    # ---------------------------------------------------------------- PN ---
 
     x = route.jumper(14, [ROW_N, LANE[2], ROW_P], flat=[LANE[2]])
-    route.stub(right(mn6), x, ROW_N)
-    route.stub(right(mp6), x, ROW_P)
-    x_ns2 = route.rise(mns2, 2)
+    route.stub(mn6.right, x, ROW_N)
+    route.stub(mp6.right, x, ROW_P)
+    route.rise(mns2, 2)
     x_nc2 = route.rise(mnc2, 2)
-    route.lane(2, x - 0.145, x_nc2 + 0.13)
+    route.lane(2, x - PAD, x_nc2 + 0.13)
 
-    # --------------------------------------------------------------- CN ---
+    # ---------------------------------------------------------------- CN ---
 
     x = route.jumper(16, [ROW_N, LANE[3], ROW_P], flat=[LANE[3]])
-    route.stub(left(mn7), x, ROW_N)
-    route.stub(left(mp7), x, ROW_P)
+    route.stub(mn7.left, x, ROW_N)
+    route.stub(mp7.left, x, ROW_P)
     route.contact(s_cn, 3)
-    x2 = route.jumper(22, [ROW_N, LANE[3]], flat=[LANE[3]])
-    route.stub(right(mns2), x2, ROW_N)
-    route.lane(3, x - 0.145, x2 + 0.145)
+    x_middle = route.jumper(22, [ROW_N, LANE[3]], flat=[LANE[3]])
+    route.stub(mns2.right, x_middle, ROW_N)
+    route.lane(3, x - PAD, x_middle + PAD)
 
-    # --------------------------------------------------------------- CI ---
+    # ---------------------------------------------------------------- CI ---
 
     route.contact(s_ci, 4)
     route.via(T.pin_x(17), LANE[4])
-    route.lane(4, s_ci - 0.13, T.pin_x(17) + 0.145)
-    cell.pin("CI", 17, 1.485, 2.665)
+    route.lane(4, s_ci - 0.13, T.pin_x(17) + PAD)
+    cell.pin("CI", 17, PIN_LOW, PIN_HIGH)
 
-    # --------------------------------------------------------------- CB ---
+    # ---------------------------------------------------------------- CB ---
 
     x = route.jumper(19, [ROW_N, ROW_P])
-    route.stub(right(mn8), x, ROW_N)
-    route.stub(right(mp8), x, ROW_P)
+    route.stub(mn8.right, x, ROW_N)
+    route.stub(mp8.right, x, ROW_P)
 
-    # --------------------------------------------------------------- SN ---
+    # ---------------------------------------------------------------- SN ---
 
     x = route.jumper(21, [ROW_N, LANE[4], ROW_KEEPER], flat=[LANE[4]])
-    route.stub(right(mns1), x, ROW_N)
-    route.stub(left(mpk2), x, ROW_KEEPER)
+    route.stub(mns1.right, x, ROW_N)
+    route.stub(mpk2.left, x, ROW_KEEPER)
     route.contact(s_sn, 4)
-    route.lane(4, x - 0.145, s_sn + 0.13)
+    route.lane(4, x - PAD, s_sn + 0.13)
 
-    # ---------------------------------------------------------------- S ---
+    # ----------------------------------------------------------------- S ---
+    # The output pin joins the two drains, and lane 3 returns S to MPK2.
 
     x_pin = T.pin_x(30)
     route.via(x_pin, ROW_N_WIDE, flat=False)
     route.via(x_pin, LANE[3])
     route.via(x_pin, ROW_P, flat=False)
-    route.stub(right(mn9), x_pin, ROW_N_WIDE)
-    route.stub(right(mp9), x_pin, ROW_P)
-    cell.pin("S", 30, ROW_N_WIDE - 0.145, ROW_P + 0.145)
+    route.stub(mn9.right, x_pin, ROW_N_WIDE)
+    route.stub(mp9.right, x_pin, ROW_P)
+    cell.pin("S", 30, ROW_N_WIDE - PAD, ROW_P + PAD)
     x = route.jumper(23, [LANE[3], LANE[6]], flat=[LANE[3], LANE[6]])
-    route.lane(3, x - 0.145, x_pin + 0.145)
+    route.lane(3, x - PAD, x_pin + PAD)
     x_k2 = mpk2.gate[1] - 0.25
     route.drop(mpk2, x_k2)
-    route.lane(6, x_k2 - 0.13, x + 0.145)
+    route.lane(6, x_k2 - 0.13, x + PAD)
 
-    # -------------------------------------------------------------- CON ---
+    # --------------------------------------------------------------- CON ---
+    # MNC1 and MNC2 share their CON diffusion. The node climbs to lane 1,
+    # reaches MPK3 through a jumper and steps up to lane 2 for MN10 and MP10.
 
-    x_con = right(mnc1)
+    x_con = mnc1.right
     route.column(x_con, mnc1.top, LANE[1])
     x = route.jumper(25, [LANE[1], ROW_KEEPER], flat=[LANE[1]])
-    cell.m1(x_con - WIRE / 2, LANE[1] - 0.105, x + 0.145, LANE[1] + WIRE / 2)
-    route.stub(right(mpk3), x, ROW_KEEPER)
+    route.stub(mpk3.right, x, ROW_KEEPER)
+    cell.m1(x_con - WIRE / 2, LANE[1] - 0.105, x + PAD, LANE[1] + WIRE / 2)
     x_step = 12.87
     route.lane(1, x_con - WIRE / 2, x_step + WIRE / 2)
     route.column(x_step, LANE[1], LANE[2])
     route.contact(s_con, 2)
     route.lane(2, x_step - WIRE / 2, s_con + 0.13)
 
-    # --------------------------------------------------------------- CO ---
+    # ---------------------------------------------------------------- CO ---
+    # The output pin joins the two drains, and lane 6 takes CO from MP10's
+    # drain to MPK3.
 
     x_pin = T.pin_x(27)
     route.via(x_pin, ROW_N_WIDE, flat=False)
     route.via(x_pin, ROW_P, flat=False)
-    route.stub(left(mn10), x_pin, ROW_N_WIDE)
-    route.stub(left(mp10), x_pin, ROW_P)
-    cell.pin("CO", 27, ROW_N_WIDE - 0.145, ROW_P + 0.145)
+    route.stub(mn10.left, x_pin, ROW_N_WIDE)
+    route.stub(mp10.left, x_pin, ROW_P)
+    cell.pin("CO", 27, ROW_N_WIDE - PAD, ROW_P + PAD)
     x_k3 = mpk3.gate[0] + 0.53
     route.drop(mpk3, x_k3)
-    route.lane(6, x_k3 - 0.13, left(mp10))
-    cell.m1(x_pin - 0.105, LANE[6] - WIRE / 2, left(mp10) + WIRE / 2, ROW_P)
+    route.lane(6, x_k3 - 0.13, mp10.left)
+    cell.m1(x_pin - 0.105, LANE[6] - WIRE / 2, mp10.left + WIRE / 2, ROW_P)
 
     return cell
-
-
-def route_center(device):
-    return (device.gate[0] + device.gate[1]) / 2
 
 
 if __name__ == "__main__":
