@@ -212,7 +212,7 @@ def test_two_characterisations_at_once_keep_apart(tmp_path):
     out = tmp_path / "char"
     name = typical_corner()["name"]
     command = [sys.executable, "-m", "spl.characterise", "--netlist", str(CASES / "{cell}.spice"),
-               "--out", str(out), "--corner", name, "--jobs", "1"]
+               "--out", str(out), "--corner", name, "--cell", "INV_RA_X1", "--jobs", "1"]
     started = [subprocess.Popen(command, cwd=ROOT, text=True,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
                for _ in range(2)]

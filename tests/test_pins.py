@@ -14,6 +14,7 @@ import pytest
 
 from defs import Design
 from spl import block, pins, template
+from spl.cells import CELLS
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases" / "pins"
@@ -267,8 +268,9 @@ def test_fault_patch_says_off_track(tmp_path, built_gds):
                        stdin=patch, check=True, capture_output=True)
 
     (copy / "build" / "gds").mkdir(parents=True)
-    for name in ("TAP", "FILL1"):
-        shutil.copy(ROOT / "build" / "gds" / f"{name}.gds", copy / "build" / "gds")
+    for name in CELLS:
+        if name != "INV_RA_X1":
+            shutil.copy(ROOT / "build" / "gds" / f"{name}.gds", copy / "build" / "gds")
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     environment = dict(os.environ, PYTHONPATH=str(copy), PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent),
                        KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"))

@@ -11,6 +11,7 @@ import pytest
 
 from spl.corners import typical_corner
 from spl import liberty
+from spl.functions import parse_function, to_verilog
 from spl import verilog
 from spl.cells import CELLS
 from test_liberty import synthetic_results
@@ -45,7 +46,7 @@ def liberty_delays(library):
                                   [verilog.LOAD_INDEX])
                 when = timing.attributes.get("when", "")
                 if when:
-                    when = verilog._strip(liberty.to_verilog(liberty.parse_function(when)))
+                    when = verilog._strip(to_verilog(parse_function(when)))
                 delays[(timing.attributes["related_pin"], pin.names[0], when)] = tuple(values)
     return delays
 
