@@ -21,6 +21,8 @@ CELLS = {
         Cell("FILL1",     sites=1, kind="fill"),
         Cell("INV_RA_X1", sites=10, inputs=("A",), outputs={"Y": "!A"}),
         Cell("XOR2_X1",   sites=14, inputs=("A", "B"), outputs={"Y": "A^B"}),
+        Cell("FA_X1",     sites=32, inputs=("A", "B", "CI"),
+             outputs={"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"}),
     )
 }
 

@@ -30,6 +30,19 @@ def bound_pa(cell):
 
 BOUND_PA = bound_pa(CELL)
 
+ADDER       = "FA_X1"
+ADDER_NODES = ("xn", "sn", "con")     # restoring inputs, each with its own keeper
+
+
+def bound(cell):
+    return next(row["max"] for row in LIMIT_TABLE["spec"] if row["name"] == f"static_{cell}")
+
+
+BOUND_PA = bound(CELL)
+
+# Every cell that the bench instantiates needs its netlist in the deck.
+BENCH_CELLS = sorted(set(re.findall(r"^X\S+\s.*\s(\S+)\s*$", BENCH.read_text(), re.M)))
+
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -96,8 +109,14 @@ def pass_device(netlist_text):
                 "pass device (NMOS, gate A, terminal on VDD)")
 
 
-def without_keeper(netlist_text):
-    line = keeper(netlist_text)["line"]
+def keepers(netlist_text):
+    return [device for device in devices(netlist_text)
+            if device["model"] == rules.PMOS_MODEL
+            and rules.KEEPER_L_MIN <= length_um(device) <= rules.KEEPER_L_MAX]
+
+
+def without_keeper(netlist_text, device=None):
+    line = (device or keeper(netlist_text))["line"]
     lines = netlist_text.splitlines()
     kept = [text for text in lines if text != line]
     assert len(lines) - len(kept) == 1
@@ -110,6 +129,9 @@ def run_bench(folder, corner, netlist, cell=CELL):
     """The bench with `netlist` in place of the extracted netlist of `cell`."""
     others = "".join(f".include {extracted_netlist(name)}\n" for name in BENCH_CELLS if name != cell)
     body = BENCH.read_text().split("\n", 1)[1]
+
+    body = BENCH.read_text().split("\n", 1)[1]
+    others = "".join(f".include {extracted_netlist(name)}\n" for name in BENCH_CELLS if name != cell)
     return figure(ngspice(folder, header(BENCH.name, corner, netlist) + others + body), cell)
 
 
@@ -244,3 +266,24 @@ def test_xor2_missing_keeper(corner, tmp_path):
     bench = run_bench(tmp_path / "bench", CORNERS[corner], keeperless, XOR)
     print(f"{corner}: {XOR} without keeper, bench {bench:.4g} pA")
     assert bench > bound_pa(XOR)
+
+# -------------------------------------------------------------- full adder ---
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clean_adder(corner, tmp_path):
+    current = run_bench(tmp_path, CORNERS[corner], extracted_netlist(ADDER), ADDER)
+    print(f"{corner}: {ADDER} clean {current:.4g} pA")
+    assert 0 <= current <= CLEAN_SHARE * bound(ADDER)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("node", ADDER_NODES)
+def test_adder_keeper_removed(corner, node, tmp_path):
+    text = extracted_netlist(ADDER).read_text()
+    device = only([device for device in keepers(text) if node in (device["drain"], device["source"])],
+                  f"keeper on {node}")
+    path = tmp_path / f"{ADDER}.spice"
+    path.write_text(without_keeper(text, device))
+    current = run_bench(tmp_path / "bench", CORNERS[corner], path, ADDER)
+    print(f"{corner}: {ADDER} without the keeper on {node}, {current:.4g} pA")
+    assert current > bound(ADDER)

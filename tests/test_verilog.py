@@ -11,6 +11,7 @@ import pytest
 
 from spl.corners import typical_corner
 from spl import liberty
+from spl.functions import parse_function, to_verilog
 from spl import verilog
 from spl.cells import CELLS
 from spl.functions import parse_function, to_verilog
