@@ -81,6 +81,7 @@ include mk/block.mk
 include mk/rules.mk
 include mk/pins.mk
 include mk/lvs.mk
+include mk/check_block.mk
 
 # ------------------------------------------------------------------- views ---
 # Committed views are copied from build/ here and compared again by sign-off.
@@ -95,7 +96,7 @@ views: lef liberty verilog
 # later ones, so that CI prints every failure.
 
 STEP   := tools/step.sh
-CHECKS := check-rules check-pins lvs-klayout
+CHECKS := check-rules check-pins lvs-klayout check-block
 
 test: $(PREREQ)
 	@status=0; \

@@ -16,12 +16,23 @@ DIRECTIONS  = {"I": "input", "O": "output", "B": "inout"}
 
 BIT         = re.compile(r"^([A-Za-z_][A-Za-z0-9_$]*)\[(\d+)\]$")
 PLAIN       = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")
+RANGE       = re.compile(r"^([A-Za-z_][A-Za-z0-9_$]*)\[(\d+):(\d+)\]$")
 SYMBOL_PIN  = re.compile(r"^B\s+5\s.*\{.*\bname=([^\s}]+)")
 MISSING     = re.compile(r"^\*\s+(\S+)\s+-\s+(\S+)\s+IS MISSING", re.MULTILINE)
 
 
 class NetlistError(Exception):
     pass
+
+
+def bus_bits(port):
+    """Bits of a PININFO name; xschem writes a bus as NAME[MSB:LSB]."""
+    match = RANGE.match(port)
+    if not match:
+        return [port]
+    name, first, last = match.group(1), int(match.group(2)), int(match.group(3))
+    step = 1 if last >= first else -1
+    return [f"{name}[{bit}]" for bit in range(first, last + step, step)]
 
 
 # ---------------------------------------------------------------- reading ---
@@ -76,7 +87,8 @@ def read_subcircuits(text):
                 port, _, code = item.rpartition(":")
                 if code.upper() not in DIRECTIONS or not port:
                     raise NetlistError(f"line {number}: bad PININFO item '{item}'")
-                current["directions"][port] = DIRECTIONS[code.upper()]
+                for bit in bus_bits(port):
+                    current["directions"][bit] = DIRECTIONS[code.upper()]
         elif keyword.startswith("x"):
             current["instances"].append((number, words))
         else:

@@ -89,3 +89,19 @@ def test_template_tcl_carries_template(tmp_path):
     assert float(values["tap_pitch_max"]) == pytest.approx(template.TAP_PITCH_MAX)
     assert values["tap_cell"] == "TAP"
     assert values["fill_cells"] == "{FILL1}"
+
+
+def test_bus_range_in_pininfo(tmp_path):
+    status, output = convert(tmp_path, CASES / "bus.spice")
+    assert status == 0
+    text = output.read_text()
+    assert "input  [1:0] A;" in text and "output [1:0] Y;" in text
+    assert "INV_RA_X1 x2 (.A(A[1]), .Y(Y[1]));" in text
+
+
+@pytest.mark.parametrize("port", ["A[1:0", "A[a:0]"])
+def test_garbled_bus_range_fails(tmp_path, port):
+    netlist = tmp_path / "bus.spice"
+    netlist.write_text((CASES / "bus.spice").read_text().replace("A[1:0]:I", f"{port}:I"))
+    status, output = convert(tmp_path, netlist)
+    assert status == 1
