@@ -112,7 +112,7 @@ def check_logic(netlist, models, out, top=TOP):
     bench = folder / "bench.v"
     bench.write_text(BENCH.format(msb=WIDTH - 1, width=WIDTH, vectors=VECTORS, top=top))
 
-    compiled = _run(["iverilog", "-g2012", "-o", "bench.vvp", str(bench),
+    compiled = _run(["iverilog", "-g2012", "-o", "bench.vvp", bench.name,
                      str(Path(models).resolve()), str(Path(netlist).resolve())], folder, SIMULATOR_TIMEOUT_S)
     if compiled.returncode != 0:
         raise BlockError(f"iverilog failed (exit {compiled.returncode}): {compiled.stderr.strip()[:400]}")

@@ -33,8 +33,11 @@ source [file join $procs antenna.tcl]
 
 # ----------------------------------------------------------- block choices ---
 
-set utilisation   0.40     ;# logic cells over the core, taps and fill excluded
+# FA_X1 (15.36 um) fits only the segments of about 24 um between the
+# staggered TAPs, so the core is kept loose and wider than high.
+set utilisation   0.30     ;# logic cells over the core, taps and fill excluded
 set min_rows      2
+set aspect        0.4      ;# core height over width
 set core_margin   3.0      ;# die edge to core, rounded up to sites and tracks
 set place_density 0.60
 set signal_layers Metal2-Metal5
@@ -83,7 +86,7 @@ foreach inst [$block getInsts] {
 }
 
 set core_target [expr {$cell_area / $utilisation}]
-set rows        [expr {max($min_rows, int(round(sqrt($core_target) / $row_height)))}]
+set rows        [expr {max($min_rows, int(round(sqrt($core_target * $aspect) / $row_height)))}]
 set sites       [expr {int(ceil($core_target / ($rows * $row_height) / $site_width))
                        + 2 * int(round($tap_width / $site_width))}]
 set core_width  [expr {$sites * $site_width}]
