@@ -668,3 +668,86 @@ characterisation is 3 to 10 core-minutes over its own line and sign-off
 about 8 over its own, and both take them from the margin. The fast corner
 would add another 17 to 20 core-minutes and does not fit, so it stays on the
 pending list until a measured run shows room.
+
+7. Step 3: XOR2_X1, FA_X1 and the adder block
+=============================================
+
+7.1 Coverage
+------------
+
+Step 3 adds XOR2_X1, FA_X1, the fault that cuts FA_X1's pass node CON, and
+the block ``adder4`` as a 4-bit ripple adder of FA_X1 with an overflow flag
+(XOR2_X1 of the last two carries) and a borrow flag (INV_RA_X1 of the carry
+out). The first review's finding 2, a carry chain that adds wrongly while
+every cell matches its own model, is now covered for the FA_X1 adder by
+``make check-block``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Item
+     - Check or run
+     - Tests
+   * - adder4 equals a + b + cin
+     - ``make check-block``: the routed netlist with the cells' Verilog models
+       over all 512 vectors in Icarus Verilog, and four vectors in ngspice on
+       the netlists that ``signoff extract`` writes, at typ_3p30V_25C
+     - ``tests/test_check_block.py``: the carry-ins of the third and fourth
+       stage swapped, in Verilog and in SPICE, each failing; missing netlist,
+       models and extracted cell; a garbled netlist; no simulator on PATH;
+       the hand sums of six vectors; the output levels just past each band
+   * - FA_X1 pass node CON cut
+     - ``tests/faults/fa_pass_node_cut.patch`` under the ``faults`` check,
+       caught by ``lvs``
+     - the fault itself
+   * - static current of XOR2_X1 and FA_X1
+     - spec rows ``static_XOR2_X1`` and ``static_FA_X1``, every state that
+       drives a restoring input high through a pass device
+     - ``tests/test_static.py``: the clean figures, and each keeper removed
+       (3.6 uA for XOR2_X1, 2.7 to 3.7 uA for FA_X1)
+   * - TAP distance of 60 um
+     - ``tests/faults/tap_distance_60.patch`` under the ``faults`` check,
+       caught by ``make block``, which prints ``over 30 um`` for every row
+     - ``tests/test_taps.py``
+
+7.2 Findings
+------------
+
+The findings below were made while building step 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - No.
+     - Finding
+     - Change
+     - Covered by
+   * - 1
+     - XOR2_X1's arc A to Y when !B, Y rising, measures -0.171 ns at the
+       4 ns slew and 1 fF at typ_3p30V_25C. A switches the output at about
+       47 % of VDD, so on a slow ramp Y crosses 50 % before A does. The
+       Liberty writer refused every delay at or below zero, so
+       ``make liberty`` stopped.
+     - A delay may be zero or negative but must come after its input ramp
+       starts. Transitions and capacitances must still be positive. A hand
+       run at ff, -40 C and 3.6 V gave -0.42 ns, so the fast corner will
+       hold larger negative delays.
+     - ``tests/test_liberty.py`` (a delay just before the ramp's start is
+       refused, one just after it is written). Sign-off's ``arcs`` check
+       passes on the table that holds the point.
+   * - 2
+     - FA_X1 (15.36 um) fits only the segments between staggered TAPs that
+       are about 24 um long. With the block's core at 40 % utilisation and
+       square, detailed placement failed on one FA_X1.
+     - The core is 30 % utilised and 0.4 times as high as it is wide
+       (5 rows of 52.8 um), so rows are wider than one tap pitch.
+     - ``make block``. The wider rows also let the flow's own check catch
+       the 60 um tap distance, so its pending row was removed.
+   * - 3
+     - A unit test remade the block database alone, and the rule that makes
+       it deletes the block GDS without remaking it, so a later
+       ``signoff run`` failed ``routed``.
+     - The test remakes the whole block.
+     - ``tests/test_pins.py`` (``test_routed_block_passes``).

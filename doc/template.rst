@@ -81,3 +81,38 @@ static current, A high          0.79 pA          45.7 pA
 ==============================  ===============  =================
 
 The LEF gives pin A 0.86 um2 of gate area and pin Y 0.612 um2 of drain diffusion, both on Metal2 under ``ANTENNAMODEL OXIDE1``. ``spl/lef.py`` traces each pin's net through Via1, Metal1, Cont and GatPoly in the layout and sums the gate and diffusion areas it reaches, so a router's antenna check sees the cell as drawn.
+
+4. XOR2_X1
+==========
+
+XOR2_X1 drives B into an inverter pair (B to BN, BN to BB), so that both polarities of B reach the pass pair from inverters inside the cell. A and its complement AN, from a third inverter, drive the gates of the pass devices MNA (BB to X) and MNB (BN to X), so the pass node is X = !(A ^ B). The version A output inverter gives Y = A ^ B, and the keeper MPK lifts X to VDD once Y is low. The inverters are sized as INV_RA_X1's input inverter (0.80/0.40 um and 0.60/0.45 um), the pass devices are 0.60/0.45 um, the output inverter is 1.00/0.40 um and 0.80/0.45 um, and the keeper is 0.30/1.00 um.
+
+The cell is 14 sites wide, set by its PMOS row. The six PMOS meet only at VDD, and a narrow device cannot share a diffusion with a wider one (Gat.d), so only MP1 and MP3 share one. The four PMOS diffusions take 5.70 um of Activ, three Act.b gaps of 0.21 um and 0.135 um at each side, 6.60 um against the 6.24 um of 13 sites. Pins A, B and Y are on pin tracks 1, 3 and 11, and BN, X and BB cross the cell on Metal2 jumpers on tracks 4, 5 and 7, which the LEF covers with obstructions.
+
+5. FA_X1
+========
+
+FA_X1 is two SPL levels. The first forms XN = !(A ^ B) from A, AN, BN and BB as XOR2_X1 does, and a restoring inverter (1.00/0.40 um and 0.80/0.45 um) with the keeper MPK1 gives P = A ^ B at full swing, because P and its complement PN drive the pass gates of the second level. CI enters an inverter pair (CN, CB). The sum pass pair puts CB (P high) or CN (P low) on SN, and the carry pass pair puts CN (P high) or AN (P low) on CON, so that S = P ^ CI and CO = P ? CI : A. Each of SN and CON leaves through a version A output inverter with its own keeper (MPK2, MPK3). The cell has 27 devices, sized as in XOR2_X1.
+
+The cell is 32 sites wide, set by its NMOS row. Every PMOS diffusion break has its NMOS break below it, so that each inverter's gates run as one straight poly stripe, and the 0.80 um NMOS of the restoring and output inverters share no diffusion with 0.60 um devices (Gat.d). The five NMOS diffusions take 13.95 um of Activ and, with four Act.b gaps and the two side margins, 15.06 um against the 14.88 um of 31 sites. Pins B, A and CI are on pin tracks 4, 7 and 17, and CO and S on 27 and 30. Fifteen Metal2 jumpers on other pin tracks carry internal nets and are covered by obstructions.
+
+6. Cell figures
+===============
+
+The figures below were read from the Liberty files of commit 0353280 (``make liberty`` on the netlists that ``signoff extract`` writes) and from sign-off. Delays are at typ_3p30V_25C and a 0.2 ns input slew, interpolated linearly to 10 fF between the 1 fF and 21 fF points of the table, and each is the slowest over the arc's ``when`` states. The static current is the spec row of ``signoff run`` at that commit.
+
+==================  =========  =======  =====================  ==========================  ==================
+cell                area um2   devices  input capacitance fF   delay rise, fall ps         static pA typ, slow
+==================  =========  =======  =====================  ==========================  ==================
+INV_RA_X1           20.16      7        A 4.09                 A to Y 262, 294             0.79, 45.7
+XOR2_X1             28.22      11       A 5.93, B 3.60         A to Y 320, 339;            0.74, 70.3
+                                                               B to Y 390, 361
+FA_X1               64.51      27       A 6.13, B 3.80,        A to S 787, 817;            7.14, 144.9
+                                        CI 3.86                B to S 773, 814;
+                                                               CI to S 473, 424;
+                                                               A to CO 683, 783;
+                                                               B to CO 743, 737;
+                                                               CI to CO 323, 361
+==================  =========  =======  =====================  ==========================  ==================
+
+The carry path of FA_X1 (CI to CO) is its fastest arc, because CI reaches the last pass stage through one inverter pair, while A and B pass the first level and its restoring inverter first. The faster carry chain (SPL2) of section 5.1 of *Single Ended Pass-Transistor Logic: A comparison with CMOS and CPL* applies the carry to the last pass stage for the same reason.
