@@ -44,11 +44,11 @@ $(BLOCK_DIR)/template.tcl: spl/block.py spl/template.py spl/cells.py
 
 # ------------------------------------------------------------------- flow ---
 
-# The Liberty only steers placement, so it is order-only: a layout change
-# that moves a pin remakes the block from the LEF without characterising
-# every cell again first.
+# The flow reads the Liberty where it exists but places without timing, so
+# the Liberty is no prerequisite. A layout change then remakes the block from
+# the LEF without characterising every cell again first.
 $(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def &: $(BLOCK_SOURCE)/flow.tcl block/taps.tcl block/antenna.tcl \
-	    $(BLOCK_DIR)/$(BLOCK).v $(BLOCK_DIR)/template.tcl $(BLOCK_LEFS) | $(wildcard $(BLOCK_LIBERTY))
+	    $(BLOCK_DIR)/$(BLOCK).v $(BLOCK_DIR)/template.tcl $(BLOCK_LEFS)
 	rm -f $(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def $(BLOCK_DIR)/$(BLOCK).gds
 	@start=$$(date +%s%N); \
 	DESIGN=$(BLOCK) OUTPUT_DIR=$(BLOCK_DIR) TECH_LEF=$(BLOCK_TECH) CELL_LEFS="$(BLOCK_LEFS)" \
