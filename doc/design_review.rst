@@ -751,3 +751,11 @@ The findings below were made while building step 3.
        ``signoff run`` failed ``routed``.
      - The test remakes the whole block.
      - ``tests/test_pins.py`` (``test_routed_block_passes``).
+   * - 4
+     - The block flow took the typical Liberty as a prerequisite. The fault
+       that moves a pin remakes the GDS, so ``make check-pins`` in the
+       fault's copy characterised every cell again, and the ``faults`` check
+       took 193 s.
+     - The flow places without timing and reads the Liberty only where it
+       exists, so the Liberty is no longer a prerequisite of the block.
+     - ``signoff run --only faults``: 53 s.

@@ -77,7 +77,7 @@ delay A to Y, Y rising          263 ps
 delay A to Y, Y falling         300 ps
 input capacitance of A          4.08 fF          3.98 fF
 leakage, A low and A high       0.89, 1.21 pW    69, 138 pW
-static current, A high          0.79 pA          45.7 pA
+static current, A high          0.75 pA          45.7 pA
 ==============================  ===============  =================
 
 The LEF gives pin A 0.86 um2 of gate area and pin Y 0.612 um2 of drain diffusion, both on Metal2 under ``ANTENNAMODEL OXIDE1``. ``spl/lef.py`` traces each pin's net through Via1, Metal1, Cont and GatPoly in the layout and sums the gate and diffusion areas it reaches, so a router's antenna check sees the cell as drawn.
@@ -104,8 +104,8 @@ The figures below were read from the Liberty files of commit 0353280 (``make lib
 ==================  =========  =======  =====================  ==========================  ==================
 cell                area um2   devices  input capacitance fF   delay rise, fall ps         static pA typ, slow
 ==================  =========  =======  =====================  ==========================  ==================
-INV_RA_X1           20.16      7        A 4.09                 A to Y 262, 294             0.79, 45.7
-XOR2_X1             28.22      11       A 5.93, B 3.60         A to Y 320, 339;            0.74, 70.3
+INV_RA_X1           20.16      7        A 4.09                 A to Y 262, 294             0.75, 45.7
+XOR2_X1             28.22      11       A 5.93, B 3.60         A to Y 320, 339;            0.72, 70.3
                                                                B to Y 390, 361
 FA_X1               64.51      27       A 6.13, B 3.80,        A to S 787, 817;            7.14, 144.9
                                         CI 3.86                B to S 773, 814;
