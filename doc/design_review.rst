@@ -759,3 +759,71 @@ The findings below were made while building step 3.
      - The flow places without timing and reads the Liberty only where it
        exists, so the Liberty is no longer a prerequisite of the block.
      - ``signoff run --only faults``: 53 s.
+
+7.3 CI time
+-----------
+
+The runs below were made on clean clones of main at commit 5488076 with an
+empty HOME, once on the machine's 8 cores and once under
+``taskset -c 0,1``. Characterisation ran 20 ngspice runs (442 transients) at
+each corner, 375 device-sweeps (section 6.3), or 0.96 s of CPU for each
+device-sweep and corner on 8 cores, within the range the estimate of section
+6.3 assumed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 10 10 10 10
+
+   * - Step
+     - Runs
+     - 8 cores, wall (s)
+     - 8 cores, CPU (s)
+     - 2 cores, wall (s)
+     - 2 cores, CPU (s)
+   * - cells
+     - 5 xschem netlists, 5 KLayout layouts, LEF, 5 ``signoff extract``
+     - 33.2
+     - 37.7
+     - 33.0
+     - 33.5
+   * - liberty
+     - 20 ngspice runs at each of 2 corners, Liberty and Verilog
+     - 130.4
+     - 722.2
+     - 430.3
+     - 820.3
+   * - block
+     - xschem, one OpenROAD flow, one KLayout GDS merge
+     - 6.9
+     - 11.6
+     - 9.5
+     - 15.2
+   * - checks
+     - rules, pins, 6 KLayout LVS runs, block sums
+     - 29.1
+     - 66.4
+     - 59.2
+     - 86.1
+   * - unit
+     - 344 pytest tests
+     - 188.9
+     - 212.6
+     - 279.3
+     - 309.6
+   * - signoff
+     - ``signoff run signoff/spl13hv.toml``, whole, with four faults
+     - 70.7
+     - 249.9
+     - 173.1
+     - 308.5
+   * - total
+     - ``.ci/run``
+     - 461
+     - 1303
+     - 986
+     - 1575
+
+The 2-core run took 16.4 minutes and 26.2 core-minutes. The unit step runs
+its tests one after another and is now the second largest step. Most of its
+time goes to the static and capacitance simulations and to the KLayout LVS
+and pin cases.
