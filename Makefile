@@ -23,7 +23,7 @@ EXTRACTED    := $(CELLS:%=$(BUILD)/extracted/%.spice)
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells liberty verilog block
+all: cells liberty verilog block power-bench
 
 cells: netlists gds lef extracted
 
@@ -82,6 +82,7 @@ include mk/rules.mk
 include mk/pins.mk
 include mk/lvs.mk
 include mk/check_block.mk
+include mk/power.mk
 
 # ------------------------------------------------------------------- views ---
 # Committed views are copied from build/ here and compared again by sign-off.
@@ -90,6 +91,8 @@ views: lef liberty verilog
 	cp $(BUILD)/lef/spl13hv.lef $(BUILD)/lef/spl13hv_site.lef lef/
 	cp $(BUILD)/lib/spl13hv_*.lib lib/
 	cp $(BUILD)/verilog/spl13hv.v verilog/
+	$(MAKE) --no-print-directory power-bench
+	cp $(POWER_BENCH) benches/
 
 # ------------------------------------------------------------------- tests ---
 # Each step is timed into build/steps.txt; a failed step does not stop the
@@ -101,7 +104,7 @@ CHECKS := check-rules check-pins lvs-klayout check-block
 test: $(PREREQ)
 	@status=0; \
 	$(STEP) cells  $(MAKE) --no-print-directory cells                     || status=1; \
-	$(STEP) liberty $(MAKE) --no-print-directory liberty verilog          || status=1; \
+	$(STEP) liberty $(MAKE) --no-print-directory liberty verilog power-bench || status=1; \
 	$(STEP) block  $(MAKE) --no-print-directory block                     || status=1; \
 	$(STEP) checks $(MAKE) --no-print-directory $(CHECKS)                 || status=1; \
 	$(STEP) unit   $(PYTHON) -m pytest -q tests                           || status=1; \
