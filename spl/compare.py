@@ -1,0 +1,179 @@
+# ------------------------------------------------------------------------------
+# compare.py    Logic style comparison of the full adder and XOR
+# ------------------------------------------------------------------------------
+
+import argparse
+import bisect
+import csv
+import sys
+from pathlib import Path
+
+from spl.liberty import LibertyError, numbers, read_liberty, table_values
+from spl.ngspice import PDK_ROOT
+
+ROOT     = Path(__file__).resolve().parents[1]
+LIBERTY  = ROOT / "lib" / "spl13hv_typ_3p30V_25C.lib"
+KIT_LIB  = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_CELL = "sg13g2_xor2_1"
+VALUES   = ROOT / "build" / "signoff" / "spl13hv" / "spec" / "values.csv"
+
+PAIRS    = [("FA_X1", "CMOS_FA_X1"), ("XOR2_X1", "CMOS_XOR2_X1")]
+SLEW_NS  = 0.2
+LOAD_FF  = 10.0
+FANOUT   = 4
+
+# ratios of section 4 of the SPL paper, SPL full adder over the standard cell
+PAPER    = {"area": 276.04 / 405.72, "power": 0.5}
+
+CAP_SCALE = {"ff": 1.0, "pf": 1000.0}
+
+
+class CompareError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- tables ---
+
+def interpolate(index_1, index_2, values, x, y):
+    """Bilinear value of a table at (x, y), inside its index ranges only."""
+    for index, value, name in ((index_1, x, "slew"), (index_2, y, "load")):
+        if not index[0] <= value <= index[-1]:
+            raise CompareError(f"{name} {value:g} lies outside the table's {index[0]:g} to {index[-1]:g}")
+
+    def bracket(index, value):
+        upper = min(max(bisect.bisect_left(index, value), 1), len(index) - 1)
+        lower = upper - 1
+        return lower, upper, (value - index[lower]) / (index[upper] - index[lower])
+
+    row, row_next, row_share = bracket(index_1, x)
+    column, column_next, column_share = bracket(index_2, y)
+    top = values[row][column] + (values[row][column_next] - values[row][column]) * column_share
+    bottom = values[row_next][column] + (values[row_next][column_next] - values[row_next][column]) * column_share
+    return top + (bottom - top) * row_share
+
+
+def _index(library, table, name):
+    if name in table.complex:
+        return numbers(table.complex[name][0][0])
+    template = library.one("lu_table_template", table.names[0])
+    return numbers(template.complex[name][0][0])
+
+
+def cap_scale(library):
+    unit = library.complex.get("capacitive_load_unit")
+    if not unit or unit[0][1].lower() not in CAP_SCALE or float(unit[0][0]) != 1:
+        raise CompareError(f"capacitive_load_unit {unit} is not 1 ff or 1 pf")
+    return CAP_SCALE[unit[0][1].lower()]
+
+
+def worst_delay(library, cell_name, slew_ns=SLEW_NS, load_ff=LOAD_FF):
+    """Slowest delay of a cell over its outputs, arcs, whens and edges, in ns."""
+    cell = library.one("cell", cell_name)
+    scale = cap_scale(library)
+    found = []
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            for kind in ("cell_rise", "cell_fall"):
+                table = timing.one(kind)
+                value = interpolate(_index(library, table, "index_1"), _index(library, table, "index_2"),
+                                    table_values(table), slew_ns, load_ff / scale)
+                found.append((value, f"{timing.attributes['related_pin']} to {pin.names[0]} "
+                                     f"{timing.attributes.get('when', '')} {kind}".replace("  ", " ")))
+    if not found:
+        raise CompareError(f"{cell_name} has no timing arc")
+    return max(found)
+
+
+def input_capacitance(library, cell_name):
+    """Largest input pin capacitance of a cell, in fF."""
+    cell = library.one("cell", cell_name)
+    scale = cap_scale(library)
+    values = [float(pin.attributes["capacitance"]) * scale for pin in cell.find("pin")
+              if pin.attributes.get("direction") == "input"]
+    if not values:
+        raise CompareError(f"{cell_name} has no input pin")
+    return max(values)
+
+
+def cell_figures(library, cell_name):
+    delay, arc = worst_delay(library, cell_name)
+    return {"area": float(library.one("cell", cell_name).attributes["area"]),
+            "capacitance": input_capacitance(library, cell_name), "delay": delay, "arc": arc}
+
+
+# ----------------------------------------------------------------- power ---
+
+def powers(path=VALUES):
+    """Power figures of the power bench from sign-off's values table, in uW."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path} is missing; run signoff run first")
+    found = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            name = row.get("row") or ""
+            if name.startswith("power_"):
+                if name[len("power_"):] in found:
+                    raise CompareError(f"{path}: {name} appears twice")
+                try:
+                    found[name[len("power_"):]] = float(row["value"])
+                except (KeyError, TypeError, ValueError):
+                    raise CompareError(f"{path}: unreadable row {row}") from None
+    if not found:
+        raise CompareError(f"{path} holds no power figure")
+    return found
+
+
+# ----------------------------------------------------------------- table ---
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path} is missing")
+    try:
+        return read_liberty(path.read_text())
+    except LibertyError as error:
+        raise CompareError(f"{path}: {error}") from None
+
+
+def table(liberty=LIBERTY, kit=KIT_LIB, values=VALUES):
+    library, kit_library, power = read(liberty), read(kit), powers(values)
+    rows = []
+    for spl_cell, cmos_cell in PAIRS:
+        figures = {}
+        for name in (spl_cell, cmos_cell):
+            figures[name] = cell_figures(library, name)
+            key = f"{name}_fo{FANOUT}"
+            if key not in power:
+                raise CompareError(f"no power figure {key}")
+            figures[name]["power"] = power[key]
+        rows.append((spl_cell, cmos_cell, figures))
+    return rows, cell_figures(kit_library, KIT_CELL)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the logic style comparison")
+    parser.add_argument("--values", default=str(VALUES))
+    args = parser.parse_args(argv)
+    try:
+        rows, kit = table(values=args.values)
+    except CompareError as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+    print(f"{'cell':14s} {'area um2':>9s} {'cap fF':>7s} {'delay ns':>9s} {'power uW':>9s}  slowest arc")
+    for spl_cell, cmos_cell, figures in rows:
+        for name in (spl_cell, cmos_cell):
+            item = figures[name]
+            print(f"{name:14s} {item['area']:9.2f} {item['capacitance']:7.2f} {item['delay']:9.3f} "
+                  f"{item['power']:9.2f}  {item['arc']}")
+        ratio = {key: figures[spl_cell][key] / figures[cmos_cell][key]
+                 for key in ("area", "capacitance", "delay", "power")}
+        print(f"{'ratio':14s} {ratio['area']:9.2f} {ratio['capacitance']:7.2f} {ratio['delay']:9.2f} "
+              f"{ratio['power']:9.2f}")
+    print(f"{KIT_CELL:14s} {kit['area']:9.2f} {kit['capacitance']:7.2f} {kit['delay']:9.3f} "
+          f"{'-':>9s}  {kit['arc']} (1.2 V, context)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

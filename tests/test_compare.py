@@ -1,0 +1,108 @@
+# ------------------------------------------------------------------------------
+# test_compare.py    Table reads of the logic style comparison
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from spl import compare
+from spl.compare import CompareError
+
+CASES = Path(__file__).parent / "cases" / "compare"
+TINY  = (CASES / "tiny.lib").read_text()
+
+
+def library(text=TINY, tmp_path=None):
+    path = tmp_path / "case.lib"
+    path.write_text(text)
+    return compare.read(path)
+
+
+# ----------------------------------------------------------- interpolate ---
+
+def test_grid_points_are_the_table():
+    values = [[1.0, 2.0], [3.0, 5.0]]
+    assert compare.interpolate([0, 1], [0, 10], values, 1, 10) == 5.0
+    assert compare.interpolate([0, 1], [0, 10], values, 0, 0) == 1.0
+
+
+def test_centre_is_the_mean_of_the_corners():
+    assert compare.interpolate([0, 1], [0, 10], [[1.0, 2.0], [3.0, 5.0]], 0.5, 5) == pytest.approx(2.75)
+
+
+@pytest.mark.parametrize("x, y", [(-0.01, 5), (1.01, 5), (0.5, -0.1), (0.5, 10.1)])
+def test_outside_the_table_fails(x, y):
+    with pytest.raises(CompareError, match="outside"):
+        compare.interpolate([0, 1], [0, 10], [[1.0, 2.0], [3.0, 5.0]], x, y)
+
+
+# The kit's sg13g2_xor2_1, A to X when !B, cell_rise, at 0.2 ns and 10 fF,
+# between slews 0.174 and 0.3294 ns and loads 0.001 and 0.0234 pF:
+#   at 0.174:  0.133612 + (0.266107 - 0.133612) * 0.009 / 0.0224 = 0.186845
+#   at 0.3294: 0.170334 + (0.302101 - 0.170334) * 0.009 / 0.0224 = 0.223276
+#   at 0.2:    0.186845 + (0.223276 - 0.186845) * 0.026 / 0.1554  = 0.192941
+KIT_HAND_NS = 0.192941
+
+
+def test_kit_xor_against_hand():
+    delay, arc = compare.worst_delay(compare.read(compare.KIT_LIB), compare.KIT_CELL)
+    assert delay == pytest.approx(KIT_HAND_NS, abs=2e-6)
+    assert arc == "A to X !B cell_rise"
+
+
+# ----------------------------------------------------------------- worst ---
+
+def test_slowest_arc_in_either_order(tmp_path):
+    first = library(tmp_path=tmp_path)
+    delay, arc = compare.worst_delay(first, "TWO", slew_ns=0.2, load_ff=11)
+    assert delay == pytest.approx(0.65) and arc == "B to Y cell_rise"
+
+    second = library((CASES / "tiny_swapped.lib").read_text(), tmp_path)
+    assert compare.worst_delay(second, "TWO", slew_ns=0.2, load_ff=11) == (delay, arc)
+
+
+def test_largest_input_capacitance(tmp_path):
+    assert compare.input_capacitance(library(tmp_path=tmp_path), "TWO") == 3.0
+    reversed_pins = TINY.replace("capacitance : 2.0", "capacitance : 9.0")
+    assert compare.input_capacitance(library(reversed_pins, tmp_path), "TWO") == 9.0
+
+
+def test_picofarad_library_scales(tmp_path):
+    text = TINY.replace("(1, ff)", "(1, pf)").replace('"1, 21"', '"0.001, 0.021"')
+    assert compare.input_capacitance(library(text, tmp_path), "TWO") == 3000.0
+    assert compare.worst_delay(library(text, tmp_path), "TWO", 0.2, 11)[0] == pytest.approx(0.65)
+
+
+def test_unknown_capacitance_unit_fails(tmp_path):
+    with pytest.raises(CompareError, match="capacitive_load_unit"):
+        compare.input_capacitance(library(TINY.replace("(1, ff)", "(1, nokit)"), tmp_path), "TWO")
+
+
+# ----------------------------------------------------------------- power ---
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def test_power_rows_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "power_FA_X1_fo4,typ_3p30V_25C,57.9,uW,layout\n"
+                    "static_FA_X1,typ_3p30V_25C,7.1,pA,layout\n")
+    assert compare.powers(path) == {"FA_X1_fo4": 57.9}
+
+
+@pytest.mark.parametrize("body, message", [
+    ("", "holds no power figure"),
+    ("power_FA_X1_fo4,typ_3p30V_25C,many,uW,layout\n", "unreadable row"),
+    ("power_FA_X1_fo4,typ_3p30V_25C,1,uW,layout\npower_FA_X1_fo4,typ_3p30V_25C,2,uW,layout\n", "twice"),
+])
+def test_bad_power_rows_fail(tmp_path, body, message):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + body)
+    with pytest.raises(CompareError, match=message):
+        compare.powers(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(CompareError, match="is missing"):
+        compare.powers(tmp_path / "absent.csv")
