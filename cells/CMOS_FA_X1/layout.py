@@ -116,13 +116,13 @@ def build():
     # 0.05 um shorter, so the first chain starts 0.25 um further right and its
     # gates drift from 0.225 um right of their NMOS gates to 0.225 um left.
 
-    gates = ["A", "B", "CI", "CON", "CI", "B", "A", "A", "B", "CI"]
     nmos = [cell.nmos(T.ACTIV_SIDE, 0.60)]
     pmos = [cell.pmos(0.385, 0.80)]
-    for _ in gates[1:]:
+    for _ in range(9):
         nmos.append(cell.after(nmos[-1], 0.60))
         pmos.append(cell.after(pmos[-1], 0.80))
 
+    # The NC1 gap is 0.44 um of field, the width left over in 28 sites.
     mnc1 = cell.nmos(9.175, 0.60)
     mnc2 = cell.after(mnc1, 0.60)
     mpc1 = cell.pmos(9.20, 0.80)
