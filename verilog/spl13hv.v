@@ -79,3 +79,37 @@ module FA_X1 (A, B, CI, S, CO);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module CMOS_FA_X1 (A, B, CI, S, CO);
+  input  A;
+  input  B;
+  input  CI;
+  output S;
+  output CO;
+
+  assign S = (A ^ B) ^ CI;
+  assign CO = ((A & B) | (A & CI)) | (B & CI);
+
+  specify
+    if (~B & ~CI) (A => S) = (0.382, 0.554);
+    if (~B & CI) (A => S) = (0.654, 0.537);
+    if (B & ~CI) (A => S) = (0.633, 0.508);
+    if (B & CI) (A => S) = (0.423, 0.446);
+    if (~A & ~CI) (B => S) = (0.367, 0.547);
+    if (~A & CI) (B => S) = (0.685, 0.560);
+    if (A & ~CI) (B => S) = (0.625, 0.533);
+    if (A & CI) (B => S) = (0.435, 0.419);
+    if (~A & ~B) (CI => S) = (0.352, 0.526);
+    if (~A & B) (CI => S) = (0.655, 0.576);
+    if (A & ~B) (CI => S) = (0.643, 0.550);
+    if (A & B) (CI => S) = (0.421, 0.373);
+    if (~B & CI) (A => CO) = (0.379, 0.450);
+    if (B & ~CI) (A => CO) = (0.370, 0.429);
+    if (~A & CI) (B => CO) = (0.380, 0.480);
+    if (A & ~CI) (B => CO) = (0.394, 0.412);
+    if (~A & B) (CI => CO) = (0.389, 0.450);
+    if (A & ~B) (CI => CO) = (0.391, 0.427);
+  endspecify
+endmodule
+`endcelldefine
