@@ -49,10 +49,13 @@ $(BUILD)/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym | $(PREREQ)
 
 gds: $(LAYOUTS)
 
+# The kit's PCell library writes its preprocessed modules to fixed names in the
+# temporary folder and deletes them, so each layout gets a folder of its own to
+# keep parallel runs from removing each other's files.
 $(BUILD)/gds/%.gds: cells/%/layout.py spl/layout.py spl/template.py spl/rules.py spl/cells.py | $(PREREQ)
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) $(BUILD)/tmp/$*
 	rm -f $@
-	klayout -zz -rd out=$@ -r $<
+	TMPDIR=$(CURDIR)/$(BUILD)/tmp/$* klayout -zz -rd out=$@ -r $<
 	test -s $@
 
 # --------------------------------------------------------------------- LEF ---
