@@ -23,6 +23,7 @@ CELLS = {
         Cell("XOR2_X1",   sites=14, inputs=("A", "B"), outputs={"Y": "A^B"}),
         Cell("FA_X1",     sites=32, inputs=("A", "B", "CI"),
              outputs={"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"}),
+        Cell("CMOS_XOR2_X1", sites=21, inputs=("A", "B"), outputs={"Y": "A^B"}),
     )
 }
 
