@@ -79,3 +79,20 @@ module FA_X1 (A, B, CI, S, CO);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module CMOS_XOR2_X1 (A, B, Y);
+  input  A;
+  input  B;
+  output Y;
+
+  assign Y = A ^ B;
+
+  specify
+    if (~B) (A => Y) = (0.340, 0.279);
+    if (B) (A => Y) = (0.244, 0.151);
+    if (~A) (B => Y) = (0.347, 0.282);
+    if (A) (B => Y) = (0.286, 0.143);
+  endspecify
+endmodule
+`endcelldefine
