@@ -96,6 +96,7 @@ class CellLayout:
         self.cell = self.layout.create_cell(name)
         self.layer = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.devices = []
+        self.cuts = []
 
     # ------------------------------------------------------------- devices ---
 
@@ -141,6 +142,10 @@ class CellLayout:
     def m2(self, x1, y1, x2, y2):
         self.shape("Metal2", x1, y1, x2, y2)
 
+    def cut(self, layer, x1, y1, x2, y2):
+        """Remove PCell shapes of `layer` inside a box after flattening."""
+        self.cuts.append((layer, box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+
     def poly_contact(self, x, y, horizontal=False):
         """Cont on GatPoly at centre (x, y), with its poly and Metal1 pads."""
         half = CONT / 2
@@ -184,7 +189,21 @@ class CellLayout:
             child = self.layout.cell(index)
             for name in STRIPPED:
                 child.shapes(self.layer[name]).clear()
+        # Cuts apply to the PCells' shapes only, so the recipe's own shapes
+        # are set aside while the devices are flattened and cut.
+        own = {}
+        for name in dict.fromkeys(name for name, _ in self.cuts):
+            shapes = self.cell.shapes(self.layer[name])
+            own[name] = db.Region(shapes)
+            shapes.clear()
         self.cell.flatten(True)
+        for name, area in self.cuts:
+            shapes = self.cell.shapes(self.layer[name])
+            kept = db.Region(shapes) - db.Region(area)
+            shapes.clear()
+            shapes.insert(kept)
+        for name, region in own.items():
+            self.cell.shapes(self.layer[name]).insert(region)
         self._template()
         for name, layer in self.layer.items():
             if name.endswith(".text"):

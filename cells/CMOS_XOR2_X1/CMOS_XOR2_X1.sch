@@ -6,7 +6,7 @@ S {}
 E {}
 T {CMOS_XOR2_X1    Y = A ^ B, static CMOS reference: input inverters and an AOI22 of A B and AN BN} 0 -260 0 0 0.4 0.4 {}
 T {input inverters} 0 -200 0 0 0.3 0.3 {}
-T {pull-down, two parallel series stacks per product at the output inverter NMOS} 480 -200 0 0 0.3 0.3 {}
+T {pull-down, two series pairs at twice the output inverter NMOS} 480 -200 0 0 0.3 0.3 {}
 T {pull-up at twice the output inverter PMOS} 960 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -120 0 0 0 {name=p1 lab=A}
 C {ipin.sym} -120 40 0 0 {name=p2 lab=B}
@@ -33,46 +33,26 @@ C {lab_pin.sym} 320 80 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 360 50 0 1 {name=l14 lab=BN}
 C {lab_pin.sym} 360 80 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 360 110 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 -80 0 0 {name=MN3A l=0.45u w=0.80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 -80 0 0 {name=l100 lab=A}
-C {lab_pin.sym} 600 -110 0 1 {name=l101 lab=Y}
-C {lab_pin.sym} 600 -80 0 1 {name=l102 lab=VSS}
-C {lab_pin.sym} 600 -50 0 1 {name=l103 lab=N1A}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 240 0 0 {name=MN3B l=0.45u w=0.80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 240 0 0 {name=l104 lab=A}
-C {lab_pin.sym} 600 210 0 1 {name=l105 lab=Y}
-C {lab_pin.sym} 600 240 0 1 {name=l106 lab=VSS}
-C {lab_pin.sym} 600 270 0 1 {name=l107 lab=N1B}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 80 0 0 {name=MN4A l=0.45u w=0.80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 80 0 0 {name=l108 lab=B}
-C {lab_pin.sym} 600 50 0 1 {name=l109 lab=N1A}
-C {lab_pin.sym} 600 80 0 1 {name=l110 lab=VSS}
-C {lab_pin.sym} 600 110 0 1 {name=l111 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 400 0 0 {name=MN4B l=0.45u w=0.80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 400 0 0 {name=l112 lab=B}
-C {lab_pin.sym} 600 370 0 1 {name=l113 lab=N1B}
-C {lab_pin.sym} 600 400 0 1 {name=l114 lab=VSS}
-C {lab_pin.sym} 600 430 0 1 {name=l115 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 -80 0 0 {name=MN5A l=0.45u w=0.80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -80 0 0 {name=l116 lab=AN}
-C {lab_pin.sym} 840 -110 0 1 {name=l117 lab=Y}
-C {lab_pin.sym} 840 -80 0 1 {name=l118 lab=VSS}
-C {lab_pin.sym} 840 -50 0 1 {name=l119 lab=N2A}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 240 0 0 {name=MN5B l=0.45u w=0.80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 240 0 0 {name=l120 lab=AN}
-C {lab_pin.sym} 840 210 0 1 {name=l121 lab=Y}
-C {lab_pin.sym} 840 240 0 1 {name=l122 lab=VSS}
-C {lab_pin.sym} 840 270 0 1 {name=l123 lab=N2B}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 80 0 0 {name=MN6A l=0.45u w=0.80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 80 0 0 {name=l124 lab=BN}
-C {lab_pin.sym} 840 50 0 1 {name=l125 lab=N2A}
-C {lab_pin.sym} 840 80 0 1 {name=l126 lab=VSS}
-C {lab_pin.sym} 840 110 0 1 {name=l127 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 400 0 0 {name=MN6B l=0.45u w=0.80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 400 0 0 {name=l128 lab=BN}
-C {lab_pin.sym} 840 370 0 1 {name=l129 lab=N2B}
-C {lab_pin.sym} 840 400 0 1 {name=l130 lab=VSS}
-C {lab_pin.sym} 840 430 0 1 {name=l131 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 -80 0 0 {name=MN3 l=0.45u w=1.60u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -80 0 0 {name=l17 lab=A}
+C {lab_pin.sym} 600 -110 0 1 {name=l18 lab=Y}
+C {lab_pin.sym} 600 -80 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 600 -50 0 1 {name=l20 lab=N1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 80 0 0 {name=MN4 l=0.45u w=1.60u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 80 0 0 {name=l21 lab=B}
+C {lab_pin.sym} 600 50 0 1 {name=l22 lab=N1}
+C {lab_pin.sym} 600 80 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 600 110 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -80 0 0 {name=MN5 l=0.45u w=1.60u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -80 0 0 {name=l25 lab=AN}
+C {lab_pin.sym} 840 -110 0 1 {name=l26 lab=Y}
+C {lab_pin.sym} 840 -80 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 840 -50 0 1 {name=l28 lab=N2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 80 0 0 {name=MN6 l=0.45u w=1.60u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 80 0 0 {name=l29 lab=BN}
+C {lab_pin.sym} 840 50 0 1 {name=l30 lab=N2}
+C {lab_pin.sym} 840 80 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 840 110 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -80 0 0 {name=MP3 l=0.40u w=2.00u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 -80 0 0 {name=l33 lab=A}
 C {lab_pin.sym} 1080 -110 0 1 {name=l34 lab=VDD}

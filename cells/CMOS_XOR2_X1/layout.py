@@ -26,6 +26,7 @@ LANE_HOP  = (3.62, 3.78)     # the same lane over the P1 drains, M1.b to them
 HOP_SIDE  = 0.40
 HOP_OVERLAP = 0.16           # M1.a across the step
 POLY_TOP  = (3.85, 4.03)     # poly runs over the PMOS end caps
+STRAP     = (0.98, 1.20)     # N1 and N2, over the upper half of the VSS drain
 MIDDLE    = 0.10             # union of NMOS and PMOS gates, this far off the Activ
 
 # ------------------------------------------------------------------ places ---
@@ -113,6 +114,17 @@ def build():
     for x in (p[1], p[3]):
         cell.rail_to(x - 0.08, x + 0.08, pmos_top, "VDD")
     cell.rail_to(vdd_inv - 0.08, vdd_inv + 0.08, inverter_top, "VDD")
+
+    # ------------------------------------------------------- N1 and N2 ---
+    # The middle node of each pull-down stack is strapped across the VSS
+    # drain between its fingers, inside the NMOS band. That drain keeps only
+    # its lower contact, which leaves room for the strap above it.
+
+    for x in (n[2], m[2]):
+        for layer in ("Cont", "Metal1"):
+            cell.cut(layer, x - 0.20, STRAP[0] - 0.18, x + 0.20, stack_top)
+    for first, last in ((n[1], n[3]), (m[1], m[3])):
+        cell.m1(first - 0.08, STRAP[0], last + 0.08, STRAP[1])
 
     # ---------------------------------------------------------------- Y ---
 
