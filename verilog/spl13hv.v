@@ -89,10 +89,10 @@ module CMOS_XOR2_X1 (A, B, Y);
   assign Y = A ^ B;
 
   specify
-    if (~B) (A => Y) = (0.340, 0.279);
-    if (B) (A => Y) = (0.244, 0.151);
-    if (~A) (B => Y) = (0.347, 0.282);
-    if (A) (B => Y) = (0.286, 0.143);
+    if (~B) (A => Y) = (0.341, 0.280);
+    if (B) (A => Y) = (0.247, 0.152);
+    if (~A) (B => Y) = (0.349, 0.283);
+    if (A) (B => Y) = (0.287, 0.144);
   endspecify
 endmodule
 `endcelldefine
