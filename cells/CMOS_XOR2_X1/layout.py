@@ -17,28 +17,27 @@ T = L.T
 # under the inverters, whose 0.60 um NMOS end lower, so that Via1 pads fit
 # on the B and BN lanes there.
 
-LANE_Y    = (1.38, 1.54)     # Y, over the stacks
-LANE_Y_IN = (1.18, 1.34)     # Y, under the inverters
-LANE_B    = (1.72, 1.88)     # B, then BN
-LANE_P1   = (2.10, 2.26)     # P1
-LANE_TOP  = (3.56, 3.72)     # Y over the AN and BN pull-up, M1.e to the rail
-LANE_HOP  = (3.62, 3.78)     # the same lane over the P1 drains, M1.b to them
-HOP_SIDE  = 0.40
+LANE_Y      = (1.38, 1.54)   # Y, over the stacks
+LANE_Y_IN   = (1.18, 1.34)   # Y, under the inverters
+LANE_B      = (1.72, 1.88)   # B, then BN
+LANE_P1     = (2.10, 2.26)   # P1
+LANE_TOP    = (3.56, 3.72)   # Y over the AN and BN pull-up, M1.e to the rail
+LANE_HOP    = (3.62, 3.78)   # the same lane over the P1 drains, M1.b to them
+HOP_SIDE    = 0.40           # half length of a hop, under 1 um beside the rail
 HOP_OVERLAP = 0.16           # M1.a across the step
-POLY_TOP  = (3.85, 4.03)     # poly runs over the PMOS end caps
-STRAP     = (0.98, 1.20)     # N1 and N2, over the upper half of the VSS drain
-MIDDLE    = 0.10             # union of NMOS and PMOS gates, this far off the Activ
+POLY_TOP    = (3.85, 4.03)   # poly runs over the PMOS end caps
+STRAP       = (0.98, 1.20)   # N1 and N2, over the upper half of the VSS drain
+MIDDLE      = 0.10           # union of NMOS and PMOS gates, this far off the Activ
 
 # ------------------------------------------------------------------ places ---
 
-LEFT      = T.ACTIV_SIDE     # A and B stack
-INVERTERS = 4.055
-RIGHT     = 6.265            # AN and BN stack
-PMOS_SHIFT_STACK    = 0.10   # centres the 0.78 um PMOS pitch on the 0.83 um NMOS pitch
+LEFT                = T.ACTIV_SIDE   # A and B stack
+INVERTERS           = 4.055
+RIGHT               = 6.265          # AN and BN stack
+PMOS_SHIFT_STACK    = 0.10           # centres the 0.78 um PMOS pitch on the 0.83 um NMOS pitch
 PMOS_SHIFT_INVERTER = 0.05
-
-NMOS_PITCH = 0.45 + L.Device.SHARED
-PMOS_PITCH = 0.40 + L.Device.SHARED
+NMOS_PITCH          = 0.45 + L.Device.SHARED
+PMOS_PITCH          = 0.40 + L.Device.SHARED
 
 
 def via_across(cell, x, y):
@@ -85,8 +84,8 @@ def build():
     cell = L.CellLayout("CMOS_XOR2_X1", CELLS["CMOS_XOR2_X1"].sites)
 
     # ------------------------------------------------------------ devices ---
-    # NMOS: Y | A | N1A | B | VSS | B | N1B | A | Y    AN | A | VSS | B | BN    Y | AN | N2A | BN | VSS | BN | N2B | AN | Y
-    # PMOS: P1 | A | VDD | B | P1 | B | VDD | A | P1   AN | A | VDD | B | BN    Y | AN | P1 | BN | Y | BN | P1 | AN | Y
+    # NMOS: Y | A | N1 | B | VSS | B | N1 | A | Y    AN | A | VSS | B | BN    Y | AN | N2 | BN | VSS | BN | N2 | AN | Y
+    # PMOS: P1 | A | VDD | B | P1 | B | VDD | A | P1  AN | A | VDD | B | BN    Y | AN | P1 | BN | Y | BN | P1 | AN | Y
 
     left_n = row(cell, "nmos", LEFT, 0.80, 4, NMOS_PITCH)
     left_p = row(cell, "pmos", LEFT + PMOS_SHIFT_STACK, 1.00, 4, PMOS_PITCH)
@@ -137,8 +136,9 @@ def build():
 
     # m4 is Y on both rows and joins the lane to the strap over the pull-up
     cell.m1(min(m[4], q[4]) - 0.08, stack_top, max(m[4], q[4]) + 0.08, stack_bottom)
-    # The lane steps up over each P1 drain and runs lower elsewhere, so that
-    # it never runs beside the rail for over 1 um at M1.b.
+
+    # The strap runs 0.26 um under the VDD rail for M1.e and steps up only
+    # over the P1 drains for M1.b, in stretches shorter than 1 um.
     for x in (q[0], q[2], q[4]):
         cell.m1(x - 0.08, pmos_top, x + 0.08, LANE_TOP[1])
     low = HOP_SIDE - HOP_OVERLAP
