@@ -249,7 +249,8 @@ def written_lef(tmp_path):
 
 def test_lef_carries_antenna_lines(tmp_path):
     text = (written_lef(tmp_path) / "spl13hv.lef").read_text()
-    pins = dict(re.findall(r"^  PIN (\w+)\n(.*?)^  END \1$", text, re.MULTILINE | re.DOTALL))
+    macro = re.search(r"^MACRO INV_RA_X1\n(.*?)^END INV_RA_X1$", text, re.MULTILINE | re.DOTALL).group(1)
+    pins = dict(re.findall(r"^  PIN (\w+)\n(.*?)^  END \1$", macro, re.MULTILINE | re.DOTALL))
     assert ("    ANTENNAMODEL OXIDE1 ;\n"
             "      ANTENNAGATEAREA 0.86 LAYER Metal2 ;\n") in pins["A"]
     assert ("    ANTENNAMODEL OXIDE1 ;\n"

@@ -175,7 +175,7 @@ def build():
     cell.poly_contact(contact_a, 3.70, horizontal=True)
     cell.m1(x_a - 0.105, 3.355, x_a + 0.105, 3.78)
     cell.via1(x_a, 3.50)
-    cell.pin("A", 6, 2.515, 3.645)
+    cell.pin("A", 6, 2.37, 3.645)
 
     # ---------------------------------------------------------------- B ---
 
