@@ -17,7 +17,10 @@ from spl.ngspice import END_MARK, MODELS, SpiceError, parse_measures, spiceinit
 TOP        = "adder4"
 WIDTH      = 4
 VECTORS    = 2 ** (2 * WIDTH + 1)
-OUTPUTS    = [f"S[{bit}]" for bit in range(WIDTH)] + ["COUT", "V", "BORROW"]
+# sum, carry out and overflow of each adder; BORROW = !COUT of the first
+ADDERS     = [("S", "COUT", "V"), ("SC", "COUTC", "VC")]
+OUTPUTS    = [f"{total}[{bit}]" for total, _, _ in ADDERS for bit in range(WIDTH)]
+OUTPUTS   += [name for _, carry, overflow in ADDERS for name in (carry, overflow)] + ["BORROW"]
 
 # ngspice vectors: a reset, a carry through all four stages, no carry at all,
 # and a signed overflow with a carry out
@@ -41,8 +44,10 @@ def expected(a, b, carry_in):
     sum_bits = total & (2 ** WIDTH - 1)
     sign = WIDTH - 1
     overflow = (a >> sign & 1) == (b >> sign & 1) and (sum_bits >> sign & 1) != (a >> sign & 1)
-    values = {f"S[{bit}]": sum_bits >> bit & 1 for bit in range(WIDTH)}
-    values.update({"COUT": total >> WIDTH, "V": int(overflow), "BORROW": 1 - (total >> WIDTH)})
+    values = {"BORROW": 1 - (total >> WIDTH)}
+    for name, carry, flag in ADDERS:
+        values.update({f"{name}[{bit}]": sum_bits >> bit & 1 for bit in range(WIDTH)})
+        values.update({carry: total >> WIDTH, flag: int(overflow)})
     return values
 
 
@@ -69,13 +74,14 @@ BENCH = """\
 module bench;
   reg  [{msb}:0] a, b;
   reg         carry_in;
-  wire [{msb}:0] sum;
-  wire        carry_out, overflow, borrow;
+  wire [{msb}:0] sum, cmos_sum;
+  wire        carry_out, overflow, borrow, cmos_carry_out, cmos_overflow;
   reg  [{width}:0] total;
   reg         signed_overflow;
   integer     vector, checked, wrong;
 
-  {top} dut (.A(a), .B(b), .CIN(carry_in), .S(sum), .COUT(carry_out), .V(overflow), .BORROW(borrow));
+  {top} dut (.A(a), .B(b), .CIN(carry_in), .S(sum), .COUT(carry_out), .V(overflow), .BORROW(borrow),
+             .SC(cmos_sum), .COUTC(cmos_carry_out), .VC(cmos_overflow));
 
   initial begin
     checked = 0;
@@ -85,10 +91,11 @@ module bench;
       #10;
       total = a + b + carry_in;
       signed_overflow = (a[{msb}] == b[{msb}]) && (total[{msb}] != a[{msb}]);
-      if ({{carry_out, sum}} !== total || overflow !== signed_overflow || borrow !== !total[{width}]) begin
+      if ({{carry_out, sum}} !== total || overflow !== signed_overflow || borrow !== !total[{width}]
+          || {{cmos_carry_out, cmos_sum}} !== total || cmos_overflow !== signed_overflow) begin
         wrong = wrong + 1;
-        $display("check-block: logic a=%0d b=%0d cin=%0d gives S=%b COUT=%b V=%b BORROW=%b, not S=%b COUT=%b V=%b BORROW=%b",
-                 a, b, carry_in, sum, carry_out, overflow, borrow,
+        $display("check-block: logic a=%0d b=%0d cin=%0d gives S=%b COUT=%b V=%b BORROW=%b SC=%b COUTC=%b VC=%b, not %b %b %b %b",
+                 a, b, carry_in, sum, carry_out, overflow, borrow, cmos_sum, cmos_carry_out, cmos_overflow,
                  total[{msb}:0], total[{width}], signed_overflow, !total[{width}]);
       end
       checked = checked + 1;
@@ -153,8 +160,14 @@ def _node(name):
 
 def read_top(text, top=TOP):
     """Ports, cells and lines of the top subcircuit of an xschem netlist."""
-    lines, ports, inside = [], None, False
+    joined = []
     for raw in text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:]
+        else:
+            joined.append(raw)
+    lines, ports, inside = [], None, False
+    for raw in joined:
         words = raw.split()
         if not words or words[0].startswith("*"):
             continue

@@ -41,6 +41,8 @@ def test_expected_against_hand_sums(vector, outputs):
     values = check_block.expected(*vector)
     total = sum(values[f"S[{bit}]"] << bit for bit in range(4))
     assert (total, values["COUT"], values["V"], values["BORROW"]) == outputs
+    cmos = sum(values[f"SC[{bit}]"] << bit for bit in range(4))
+    assert (cmos, values["COUTC"], values["VC"]) == outputs[:3]
 
 
 @pytest.mark.parametrize("share, level", [(0.81, 1), (0.79, None), (0.21, None), (0.19, 0)])
@@ -50,11 +52,11 @@ def test_levels_just_past_each_band(share, level):
 
 # ------------------------------------------------------------------ logic ---
 
-def swap_carries_verilog(text):
-    """xfa2 takes C3 as its carry-in and xfa3 takes C2."""
-    pattern = r"(FA_X1\s+{}\s*\((?:[^;]*?)\.CI\()(\w+)(\))"
-    swapped, count = re.subn(pattern.format("xfa2"), r"\g<1>C3\3", text, flags=re.S)
-    swapped, more = re.subn(pattern.format("xfa3"), r"\g<1>C2\3", swapped, flags=re.S)
+def swap_carries_verilog(text, cell="FA_X1", prefix="xfa", carries=("C2", "C3")):
+    """The third stage takes the fourth stage's carry-in, and the fourth the third's."""
+    pattern = r"(\b{}\s+{}\s*\((?:[^;]*?)\.CI\()(\w+)(\))"
+    swapped, count = re.subn(pattern.format(cell, prefix + "2"), rf"\g<1>{carries[1]}\3", text, flags=re.S)
+    swapped, more = re.subn(pattern.format(cell, prefix + "3"), rf"\g<1>{carries[0]}\3", swapped, flags=re.S)
     assert count == more == 1
     return swapped
 
@@ -67,6 +69,13 @@ def test_routed_netlist_adds(tmp_path):
 def test_swapped_carries_fail_logic(tmp_path):
     netlist = tmp_path / "swapped.v"
     netlist.write_text(swap_carries_verilog(built(FINAL).read_text()))
+    with pytest.raises(BlockError, match=r"logic 512 vectors, [1-9]\d* wrong"):
+        check_block.check_logic(netlist, built(MODELS), tmp_path)
+
+
+def test_swapped_cmos_carries_fail_logic(tmp_path):
+    netlist = tmp_path / "swapped.v"
+    netlist.write_text(swap_carries_verilog(built(FINAL).read_text(), "CMOS_FA_X1", "xcfa", ("D2", "D3")))
     with pytest.raises(BlockError, match=r"logic 512 vectors, [1-9]\d* wrong"):
         check_block.check_logic(netlist, built(MODELS), tmp_path)
 
@@ -135,6 +144,7 @@ def test_netlist_without_top_fails(tmp_path):
 def test_missing_port_fails(tmp_path):
     text = built(SCHEMATIC).read_text()
     netlist = tmp_path / "ports.spice"
-    netlist.write_text(text.replace(" BORROW VDD VSS\n", " VDD VSS\n", 1))
-    with pytest.raises(BlockError, match="no ports BORROW"):
+    assert " VC VDD" in text
+    netlist.write_text(text.replace(" VC VDD", " VDD", 1))
+    with pytest.raises(BlockError, match="no ports VC"):
         check_block.check_spice(netlist, EXTRACTED, tmp_path)
