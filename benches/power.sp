@@ -135,6 +135,33 @@ Xfa_x1_fo10 in_a in_b in_ci s_fa_x1_fo10 co_fa_x1_fo10 vdd_fa_x1_fo10 vss FA_X1
 Cs_fa_x1_fo10 s_fa_x1_fo10 0 57.8f
 Cco_fa_x1_fo10 co_fa_x1_fo10 0 57.8f
 
+VDD_cmos_xor2_x1_fo1 vdd_cmos_xor2_x1_fo1 0 {vdd}
+Xcmos_xor2_x1_fo1 in_a in_b y_cmos_xor2_x1_fo1 vdd_cmos_xor2_x1_fo1 vss CMOS_XOR2_X1
+Cy_cmos_xor2_x1_fo1 y_cmos_xor2_x1_fo1 0 21f
+
+VDD_cmos_xor2_x1_fo4 vdd_cmos_xor2_x1_fo4 0 {vdd}
+Xcmos_xor2_x1_fo4 in_a in_b y_cmos_xor2_x1_fo4 vdd_cmos_xor2_x1_fo4 vss CMOS_XOR2_X1
+Cy_cmos_xor2_x1_fo4 y_cmos_xor2_x1_fo4 0 33.27f
+
+VDD_cmos_xor2_x1_fo10 vdd_cmos_xor2_x1_fo10 0 {vdd}
+Xcmos_xor2_x1_fo10 in_a in_b y_cmos_xor2_x1_fo10 vdd_cmos_xor2_x1_fo10 vss CMOS_XOR2_X1
+Cy_cmos_xor2_x1_fo10 y_cmos_xor2_x1_fo10 0 57.8f
+
+VDD_cmos_fa_x1_fo1 vdd_cmos_fa_x1_fo1 0 {vdd}
+Xcmos_fa_x1_fo1 in_a in_b in_ci s_cmos_fa_x1_fo1 co_cmos_fa_x1_fo1 vdd_cmos_fa_x1_fo1 vss CMOS_FA_X1
+Cs_cmos_fa_x1_fo1 s_cmos_fa_x1_fo1 0 21f
+Cco_cmos_fa_x1_fo1 co_cmos_fa_x1_fo1 0 21f
+
+VDD_cmos_fa_x1_fo4 vdd_cmos_fa_x1_fo4 0 {vdd}
+Xcmos_fa_x1_fo4 in_a in_b in_ci s_cmos_fa_x1_fo4 co_cmos_fa_x1_fo4 vdd_cmos_fa_x1_fo4 vss CMOS_FA_X1
+Cs_cmos_fa_x1_fo4 s_cmos_fa_x1_fo4 0 33.27f
+Cco_cmos_fa_x1_fo4 co_cmos_fa_x1_fo4 0 33.27f
+
+VDD_cmos_fa_x1_fo10 vdd_cmos_fa_x1_fo10 0 {vdd}
+Xcmos_fa_x1_fo10 in_a in_b in_ci s_cmos_fa_x1_fo10 co_cmos_fa_x1_fo10 vdd_cmos_fa_x1_fo10 vss CMOS_FA_X1
+Cs_cmos_fa_x1_fo10 s_cmos_fa_x1_fo10 0 57.8f
+Cco_cmos_fa_x1_fo10 co_cmos_fa_x1_fo10 0 57.8f
+
 * ----------------------------------------------------------- analysis ---
 
 .control
@@ -167,6 +194,24 @@ echo "FA_X1_fo4 = $&p_fa_x1_fo4"
 meas tran i_fa_x1_fo10 avg i(vdd_fa_x1_fo10) from=10n to=2000n
 let p_fa_x1_fo10 = -i_fa_x1_fo10 * supply * 1e6
 echo "FA_X1_fo10 = $&p_fa_x1_fo10"
+meas tran i_cmos_xor2_x1_fo1 avg i(vdd_cmos_xor2_x1_fo1) from=10n to=2000n
+let p_cmos_xor2_x1_fo1 = -i_cmos_xor2_x1_fo1 * supply * 1e6
+echo "CMOS_XOR2_X1_fo1 = $&p_cmos_xor2_x1_fo1"
+meas tran i_cmos_xor2_x1_fo4 avg i(vdd_cmos_xor2_x1_fo4) from=10n to=2000n
+let p_cmos_xor2_x1_fo4 = -i_cmos_xor2_x1_fo4 * supply * 1e6
+echo "CMOS_XOR2_X1_fo4 = $&p_cmos_xor2_x1_fo4"
+meas tran i_cmos_xor2_x1_fo10 avg i(vdd_cmos_xor2_x1_fo10) from=10n to=2000n
+let p_cmos_xor2_x1_fo10 = -i_cmos_xor2_x1_fo10 * supply * 1e6
+echo "CMOS_XOR2_X1_fo10 = $&p_cmos_xor2_x1_fo10"
+meas tran i_cmos_fa_x1_fo1 avg i(vdd_cmos_fa_x1_fo1) from=10n to=2000n
+let p_cmos_fa_x1_fo1 = -i_cmos_fa_x1_fo1 * supply * 1e6
+echo "CMOS_FA_X1_fo1 = $&p_cmos_fa_x1_fo1"
+meas tran i_cmos_fa_x1_fo4 avg i(vdd_cmos_fa_x1_fo4) from=10n to=2000n
+let p_cmos_fa_x1_fo4 = -i_cmos_fa_x1_fo4 * supply * 1e6
+echo "CMOS_FA_X1_fo4 = $&p_cmos_fa_x1_fo4"
+meas tran i_cmos_fa_x1_fo10 avg i(vdd_cmos_fa_x1_fo10) from=10n to=2000n
+let p_cmos_fa_x1_fo10 = -i_cmos_fa_x1_fo10 * supply * 1e6
+echo "CMOS_FA_X1_fo10 = $&p_cmos_fa_x1_fo10"
 .endc
 
 .end

@@ -81,6 +81,23 @@ endmodule
 `endcelldefine
 
 `celldefine
+module CMOS_XOR2_X1 (A, B, Y);
+  input  A;
+  input  B;
+  output Y;
+
+  assign Y = A ^ B;
+
+  specify
+    if (~B) (A => Y) = (0.342, 0.280);
+    if (B) (A => Y) = (0.247, 0.152);
+    if (~A) (B => Y) = (0.349, 0.283);
+    if (A) (B => Y) = (0.287, 0.144);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module CMOS_FA_X1 (A, B, CI, S, CO);
   input  A;
   input  B;
