@@ -827,3 +827,86 @@ The 2-core run took 16.4 minutes and 26.2 core-minutes. The unit step runs
 its tests one after another and is now the second largest step. Most of its
 time goes to the static and capacitance simulations and to the KLayout LVS
 and pin cases.
+
+8. Step 4: CMOS references and the power testbench
+==================================================
+
+8.1 Coverage
+------------
+
+Step 4 adds CMOS_XOR2_X1 and CMOS_FA_X1, the CMOS reference adder in
+``adder4`` (four CMOS_FA_X1 on the operands of the FA_X1 adder, with an
+overflow flag from CMOS_XOR2_X1), the power testbench and the comparison of
+doc/comparison.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Item
+     - Check or run
+     - Tests
+   * - CMOS adder equals a + b + cin
+     - ``make check-block`` over all 512 vectors and four ngspice vectors
+     - ``tests/test_check_block.py``: the carry-ins of the third and fourth
+       CMOS stage swapped
+   * - power figures
+     - ``power_CELL_foN`` rows of ``signoff run``, recorded at typ_3p30V_25C
+     - ``tests/test_power.py``: the load's share of INV_RA_X1's power
+       between 10 and 1 load inverters against alpha C V^2 f with the
+       counted output edges (10.43 uW simulated, 10.07 uW by hand), the
+       activity within three sigma of a 200-cycle sample, the activity's
+       sense, the same and another seed, a missing or unreadable Liberty
+   * - comparison figures
+     - ``python -m spl.compare`` and the goals of ``signoff run``
+     - ``tests/test_compare.py``: the kit's XOR delay against a hand
+       interpolation, the slowest arc and the largest capacitance in both
+       orders, points outside a table, units, missing and garbled values
+
+8.2 Findings
+------------
+
+The findings below were made in step 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - No.
+     - Finding
+     - Change
+     - Covered by
+   * - 1
+     - FA_X1 is 1.14 times the area of the mirror adder and draws 1.5 to 1.9
+       times its supply power, against the paper's 0.68 and about 0.5.
+       XOR2_X1 holds 0.67 of the area and 0.84 to 0.92 of the power of its
+       reference.
+     - None to the design. The figures are reported in doc/comparison.rst
+       and recorded as goals without a bound.
+     - The ``goals`` check of ``signoff run``.
+   * - 2
+     - A free draw at each cycle boundary with seed 20261220 gave input A
+       77 toggles in 199 boundaries (activity 0.39), outside the three-sigma
+       bounds of the stimulus test.
+     - Each pin toggles at exactly half of the boundaries, drawn at random
+       from a generator of its own, so that a pin's sequence does not depend
+       on the other pins.
+     - ``tests/test_power.py``.
+   * - 3
+     - The kit's PCell library writes helper files under fixed names in the
+       temporary folder, so parallel KLayout layout runs removed each
+       other's files.
+     - Each layout run has a temporary folder of its own under ``build/tmp``.
+     - ``make -j`` in CI.
+   * - 4
+     - With the two pull-down stacks of CMOS_XOR2_X1 split into separate
+       middle nodes, KLayout LVS flagged the symmetric nets as ambiguous and
+       ``make lvs-klayout`` failed on the warning.
+     - The shared middle nodes N1 and N2 of the schematic are kept in the
+       layout.
+     - ``make lvs-klayout``.
+   * - 5
+     - The LEF antenna test read the last pin A of the whole LEF, and passed
+       with FA_X1 only because its gate area equals INV_RA_X1's.
+     - The test reads INV_RA_X1's own macro.
+     - ``tests/test_lef.py``.

@@ -96,10 +96,19 @@ FA_X1 is two SPL levels. The first forms XN = !(A ^ B) from A, AN, BN and BB as 
 
 The cell is 32 sites wide, set by its NMOS row. Every PMOS diffusion break has its NMOS break below it, so that each inverter's gates run as one straight poly stripe, and the 0.80 um NMOS of the restoring and output inverters share no diffusion with 0.60 um devices (Gat.d). The five NMOS diffusions take 13.95 um of Activ and, with four Act.b gaps and the two side margins, 15.06 um against the 14.88 um of 31 sites. Pins B, A and CI are on pin tracks 4, 7 and 17, and CO and S on 27 and 30. Fifteen Metal2 jumpers on other pin tracks carry internal nets and are covered by obstructions.
 
-6. Cell figures
+6. CMOS_XOR2_X1 and CMOS_FA_X1
+==============================
+
+The two complementary-CMOS reference cells are drawn with the same builder, template and rule table, so that FA_X1 and XOR2_X1 are compared with them on equal terms. Their outputs have the drive of the SPL output inverter.
+
+CMOS_XOR2_X1 is a static XOR of 12 devices: input inverters A to AN and B to BN, and an AOI22 Y = !(A B + AN BN). Two devices are in series in each branch, so each stack device is twice the width of the SPL output inverter's (1.60/0.45 um NMOS and 2.00/0.40 um PMOS, each as two fingers). The cell is 21 sites wide, set by its NMOS row of three diffusions (the A and B stack, the two inverters and the AN and BN stack, 9.89 um against the 9.60 um of 20 sites). The inverters sit between the stacks, because only three Metal1 lanes fit between the device rows and A, B, AN, BN, Y and the PMOS stack node would otherwise all cross one stack.
+
+CMOS_FA_X1 is the usual 28-device mirror adder: a carry stage CON = !MAJ(A, B, CI), a sum stage SN = !(A ^ B ^ CI) that uses CON, and output inverters of the size of FA_X1's. The stage devices are 0.60/0.45 um NMOS and 0.80/0.40 um PMOS. The cell is 28 sites wide. One diffusion chain for each row would need 27 sites, but then six nets would have to cross at the NC1 node against the five Metal1 lanes that fit, so the carry chain is broken there.
+
+7. Cell figures
 ===============
 
-The figures below were read from the Liberty files of commit 0353280 (``make liberty`` on the netlists that ``signoff extract`` writes) and from sign-off. Delays are at typ_3p30V_25C and a 0.2 ns input slew, interpolated linearly to 10 fF between the 1 fF and 21 fF points of the table, and each is the slowest over the arc's ``when`` states. The static current is the spec row of ``signoff run`` at that commit.
+The figures below were read from the Liberty files that ``make liberty`` wrote on the netlists that ``signoff extract`` writes, at commit 0353280 for the SPL cells and at commit 8666bf0 for the CMOS cells, and from sign-off. Delays are at typ_3p30V_25C and a 0.2 ns input slew, interpolated linearly to 10 fF between the 1 fF and 21 fF points of the table, and each is the slowest over the arc's ``when`` states. The static current is the spec row of ``signoff run`` at that commit.
 
 ==================  =========  =======  =====================  ==========================  ==================
 cell                area um2   devices  input capacitance fF   delay rise, fall ps         static pA typ, slow
@@ -113,6 +122,16 @@ FA_X1               64.51      27       A 6.13, B 3.80,        A to S 787, 817; 
                                                                A to CO 683, 783;
                                                                B to CO 743, 737;
                                                                CI to CO 323, 361
+CMOS_XOR2_X1        42.34      12       A 10.91, B 12.53       A to Y 269, 241;            none
+                                                               B to Y 274, 243
+CMOS_FA_X1          56.45      28       A 15.67, B 15.52,      A to S 572, 469;            none
+                                        CI 10.49               B to S 603, 487;
+                                                               CI to S 574, 503;
+                                                               A to CO 292, 370;
+                                                               B to CO 307, 400;
+                                                               CI to CO 304, 373
 ==================  =========  =======  =====================  ==========================  ==================
+
+The CMOS cells have no pass node, so they have no static bench row.
 
 The carry path of FA_X1 (CI to CO) is its fastest arc, because CI reaches the last pass stage through one inverter pair, while A and B pass the first level and its restoring inverter first. The faster carry chain (SPL2) of section 5.1 of *Single Ended Pass-Transistor Logic: A comparison with CMOS and CPL* applies the carry to the last pass stage for the same reason.

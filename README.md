@@ -11,6 +11,8 @@ The library holds the cells below. Areas come from the layouts and are reported 
 | INV_RA_X1 | Y = !A | 10 | 20.16 | 7 |
 | XOR2_X1 | Y = A ^ B | 14 | 28.22 | 11 |
 | FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 32 | 64.51 | 27 |
+| CMOS_XOR2_X1 | Y = A ^ B, static CMOS reference | 21 | 42.34 | 12 |
+| CMOS_FA_X1 | as FA_X1, mirror adder reference | 28 | 56.45 | 28 |
 | TAP | NWell and substrate ties, row endcap | 4 | 8.06 | 0 |
 | FILL1 | filler | 1 | 2.02 | 0 |
 
@@ -37,7 +39,7 @@ The project needs a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/
 | `make check-rules` | holds every device of every schematic netlist to the rule table `spl/rules.py` (model, length, width step and range, pass device width, keeper size) |
 | `make check-pins` | counts the on-grid Via2 access points of every signal pin in the cell LEF (at least two a pin) and runs OpenROAD's `pin_access` on the routed block; prints every miss as `CELL PIN reason` |
 | `make lvs-klayout` | runs the kit's KLayout LVS deck on every cell and on the merged block against their xschem netlists, and reads the comparison from each lvsdb, because the kit's runner exits 0 on a mismatch |
-| `make check-block` | simulates the routed netlist of the block `adder4` (a 4-bit ripple adder of FA_X1 with an overflow flag V and a borrow flag) with the cells' Verilog models over all 512 vectors, and four vectors in ngspice on the netlists that `signoff extract` writes, at the typical corner |
+| `make check-block` | simulates the routed netlist of the block `adder4` (a 4-bit ripple adder of FA_X1 with an overflow flag V and a borrow flag, and the reference adder of CMOS_FA_X1 with its overflow flag VC, on the same operands) with the cells' Verilog models over all 512 vectors, and four vectors in ngspice on the netlists that `signoff extract` writes, at the typical corner |
 | `make test` | runs everything CI runs: the build, the four checks above, the unit tests and `signoff run signoff/spl13hv.toml` |
 | `make power-bench` | writes the power testbench `benches/power.sp` from `spl/power.py`: every logic cell at loads of 1, 4 and 10 INV_RA_X1 inputs behind 100 um of Metal2, inputs toggling at exactly half of the 10 ns cycle boundaries (seed 20261220) with 1 ns edges, for 2 us; sign-off runs it at the typical corner and records `power_CELL_foN` |
 | `python -m spl.compare` | prints the comparison of FA_X1 and XOR2_X1 with the CMOS references (area, largest input capacitance, slowest delay at 0.2 ns and 10 fF from the typical Liberty, power at fanout 4 from the last `signoff run`), with the kit's `sg13g2_xor2_1` at 1.2 V as context |
