@@ -99,9 +99,20 @@ The cell is 32 sites wide, set by its NMOS row. Every PMOS diffusion break has i
 6. CMOS_XOR2_X1 and CMOS_FA_X1
 ==============================
 
-The two complementary-CMOS reference cells are drawn with the same builder, template and rule table, so that FA_X1 and XOR2_X1 are compared with them on equal terms. Their outputs have the drive of the SPL output inverter.
+The two complementary-CMOS reference cells are drawn with the same builder, template and rule table, so that FA_X1 and XOR2_X1 are compared with them on equal terms. CMOS_XOR2_X1 is an AOI22 XOR, the smallest static complementary form with a full-swing output and no pass device or transmission gate. CMOS_FA_X1 is the 28-device mirror adder, the usual reference full adder, whose symmetric stacks share diffusions. Their output stages have the drive of the SPL output inverter, as the table below shows.
 
-CMOS_XOR2_X1 is a static XOR of 12 devices: input inverters A to AN and B to BN, and an AOI22 Y = !(A B + AN BN). Two devices are in series in each branch, so each stack device is twice the width of the SPL output inverter's (1.60/0.45 um NMOS and 2.00/0.40 um PMOS, each as two fingers). The cell is 21 sites wide, set by its NMOS row of three diffusions (the A and B stack, the two inverters and the AN and BN stack, 9.89 um against the 9.60 um of 20 sites). The inverters sit between the stacks, because only three Metal1 lanes fit between the device rows and A, B, AN, BN, Y and the PMOS stack node would otherwise all cross one stack.
+==============  ================================  =============  =============
+cell            output stage                      NMOS W/L um    PMOS W/L um
+==============  ================================  =============  =============
+XOR2_X1         restoring inverter                0.80/0.45      1.00/0.40
+CMOS_XOR2_X1    AOI22, two devices in series      1.60/0.45 (2)  2.00/0.40 (2)
+FA_X1           restoring inverters of S and CO   0.80/0.45      1.00/0.40
+CMOS_FA_X1      output inverters of S and CO      0.80/0.45      1.00/0.40
+==============  ================================  =============  =============
+
+A figure in parentheses is the number of fingers.
+
+CMOS_XOR2_X1 has 12 devices: input inverters A to AN and B to BN, and the AOI22 Y = !(A B + AN BN). Two devices are in series in each branch, so each stack device is twice the width of the SPL output inverter's. The cell is 21 sites wide, set by its NMOS row of three diffusions (the A and B stack, the two inverters and the AN and BN stack, 9.89 um against the 9.60 um of 20 sites). The inverters sit between the stacks, because only three Metal1 lanes fit between the device rows and A, B, AN, BN, Y and the PMOS stack node would otherwise all cross one stack.
 
 CMOS_FA_X1 is the usual 28-device mirror adder: a carry stage CON = !MAJ(A, B, CI), a sum stage SN = !(A ^ B ^ CI) that uses CON, and output inverters of the size of FA_X1's. The stage devices are 0.60/0.45 um NMOS and 0.80/0.40 um PMOS. The cell is 28 sites wide. One diffusion chain for each row would need 27 sites, but then six nets would have to cross at the NC1 node against the five Metal1 lanes that fit, so the carry chain is broken there.
 
