@@ -11,6 +11,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from spl import block
 from spl import corners as corner_table
 from spl.ngspice import END_MARK, MODELS, SpiceError, parse_measures, spiceinit
 
@@ -51,12 +52,12 @@ def expected(a, b, carry_in):
     return values
 
 
-def _run(command, folder, timeout):
+def _run(command, folder, timeout, **environment):
     if shutil.which(command[0]) is None:
         raise BlockError(f"{command[0]} is not on PATH")
     try:
         return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout,
-                              env={**os.environ, "OMP_NUM_THREADS": "1"})
+                              env={**os.environ, "OMP_NUM_THREADS": "1", **environment})
     except subprocess.TimeoutExpired:
         raise BlockError(f"{command[0]} did not finish within {timeout} s") from None
 
@@ -159,34 +160,24 @@ def _node(name):
 
 
 def read_top(text, top=TOP):
-    """Ports, cells and lines of the top subcircuit of an xschem netlist."""
-    joined = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and joined:
-            joined[-1] += " " + raw[1:]
-        else:
-            joined.append(raw)
-    lines, ports, inside = [], None, False
-    for raw in joined:
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == top:
-            ports, inside = words[2:], True
-        elif inside and words[0].lower() == ".ends":
-            inside = False
-            break
-        elif inside:
-            if not words[0].lower().startswith("x") or len(words) < 3:
-                raise BlockError(f"line not understood in {top}: {raw.strip()}")
-            lines.append(words)
-    if ports is None:
+    """Ports, cells and instance lines of the top subcircuit of an xschem netlist."""
+    try:
+        subcircuits = block.read_subcircuits(text)
+    except block.NetlistError as error:
+        raise BlockError(f"block netlist: {error}") from None
+    if top not in subcircuits:
         raise BlockError(f"no .subckt {top} in the block netlist")
-    if inside:
-        raise BlockError(f".subckt {top} has no .ends")
+    circuit = subcircuits[top]
+    if circuit["others"]:
+        number, line = circuit["others"][0]
+        raise BlockError(f"line {number} not understood in {top}: {line}")
+    lines = [words for _, words in circuit["instances"]]
     if not lines:
         raise BlockError(f".subckt {top} holds no instance")
-    return ports, sorted({words[-1] for words in lines}), lines
+    short = [words for words in lines if len(words) < 3]
+    if short:
+        raise BlockError(f"instance line not understood in {top}: {' '.join(short[0])}")
+    return circuit["ports"], sorted({words[-1] for words in lines}), lines
 
 
 def spice_deck(netlist_text, extracted, corner, top=TOP):
@@ -247,14 +238,7 @@ def check_spice(netlist, extracted, out, corner=None, top=TOP):
     (folder / "vectors.sp").write_text(deck)
     (folder / ".spiceinit").write_text(spiceinit())
 
-    if shutil.which("ngspice") is None:
-        raise BlockError("ngspice is not on PATH")
-    try:
-        ran = subprocess.run(["ngspice", "-b", "vectors.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=TIMEOUT_S,
-                             env={**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise BlockError(f"ngspice did not finish within {TIMEOUT_S} s") from None
+    ran = _run(["ngspice", "-b", "vectors.sp"], folder, TIMEOUT_S, SPICE_USERINIT_DIR=str(folder.resolve()))
     (folder / "vectors.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise BlockError(f"ngspice failed (exit {ran.returncode}), log {folder / 'vectors.log'}")

@@ -8,7 +8,7 @@ import csv
 import sys
 from pathlib import Path
 
-from spl.liberty import LibertyError, numbers, read_liberty, table_values
+from spl.liberty import LibertyError, read_liberty, table_index, table_values
 from spl.ngspice import PDK_ROOT
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -52,13 +52,6 @@ def interpolate(index_1, index_2, values, x, y):
     return top + (bottom - top) * row_share
 
 
-def _index(library, table, name):
-    if name in table.complex:
-        return numbers(table.complex[name][0][0])
-    template = library.one("lu_table_template", table.names[0])
-    return numbers(template.complex[name][0][0])
-
-
 def cap_scale(library):
     unit = library.complex.get("capacitive_load_unit")
     if not unit or unit[0][1].lower() not in CAP_SCALE or float(unit[0][0]) != 1:
@@ -75,7 +68,7 @@ def worst_delay(library, cell_name, slew_ns=SLEW_NS, load_ff=LOAD_FF):
         for timing in pin.find("timing"):
             for kind in ("cell_rise", "cell_fall"):
                 table = timing.one(kind)
-                value = interpolate(_index(library, table, "index_1"), _index(library, table, "index_2"),
+                value = interpolate(table_index(library, table, "index_1"), table_index(library, table, "index_2"),
                                     table_values(table), slew_ns, load_ff / scale)
                 found.append((value, f"{timing.attributes['related_pin']} to {pin.names[0]} "
                                      f"{timing.attributes.get('when', '')} {kind}".replace("  ", " ")))

@@ -401,6 +401,14 @@ def numbers(text):
     return [float(value) for value in text.split(",")]
 
 
+def table_index(library, table, name):
+    """index_1 or index_2 of a table, its own or its template's."""
+    if name in table.complex:
+        return numbers(table.complex[name][0][0])
+    template = library.one("lu_table_template", table.names[0])
+    return numbers(template.complex[name][0][0])
+
+
 def table_values(group):
     rows = group.complex.get("values")
     if not rows:

@@ -9,7 +9,7 @@ from pathlib import Path
 from spl import cells as cell_list
 from spl import template
 from spl.functions import FunctionError, parse_function, to_verilog
-from spl.liberty import LibertyError, numbers, read_liberty, table_values
+from spl.liberty import LibertyError, read_liberty, table_index, table_values
 
 # Specify delays are the typical Liberty's at one table point: 0.2 ns input
 # slew and the second load, one INV_RA_X1 input behind 100 um of Metal2.
@@ -19,17 +19,9 @@ LOAD_INDEX = 1
 RULE = "// " + "-" * 77
 
 
-def _index(group, library, name):
-    """Index of a table, its own or its template's."""
-    if name in group.complex:
-        return numbers(group.complex[name][0][0])
-    template_group = library.one("lu_table_template", group.names[0])
-    return numbers(template_group.complex[name][0][0])
-
-
 def named_point(library, table):
-    slews = _index(table, library, "index_1")
-    loads = _index(table, library, "index_2")
+    slews = table_index(library, table, "index_1")
+    loads = table_index(library, table, "index_2")
     matches = [row for row, slew in enumerate(slews) if abs(slew - SLEW_NS) < 1e-9]
     if not matches:
         raise LibertyError(f"table {table.kind} has no {SLEW_NS} ns slew")
