@@ -23,7 +23,7 @@ EXTRACTED    := $(CELLS:%=$(BUILD)/extracted/%.spice)
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cells liberty verilog block power-bench
+all: cells liberty verilog block power-bench study-benches
 
 cells: netlists gds lef extracted
 
@@ -86,6 +86,7 @@ include mk/pins.mk
 include mk/lvs.mk
 include mk/check_block.mk
 include mk/power.mk
+include mk/study.mk
 
 # ------------------------------------------------------------------- views ---
 # Committed views are copied from build/ here and compared again by sign-off.
@@ -94,8 +95,9 @@ views: lef liberty verilog
 	cp $(BUILD)/lef/spl13hv.lef $(BUILD)/lef/spl13hv_site.lef lef/
 	cp $(BUILD)/lib/spl13hv_*.lib lib/
 	cp $(BUILD)/verilog/spl13hv.v verilog/
-	$(MAKE) --no-print-directory power-bench
-	cp $(POWER_BENCH) benches/
+	$(MAKE) --no-print-directory power-bench study-benches
+	cp $(POWER_BENCH) $(STUDY_BENCHES)/*.sp benches/
+	cp $(STUDY_BENCHES)/study.toml signoff/
 
 # ------------------------------------------------------------------- tests ---
 # Each step is timed into build/steps.txt; a failed step does not stop the
@@ -107,11 +109,12 @@ CHECKS := check-rules check-pins lvs-klayout check-block
 test: $(PREREQ)
 	@status=0; \
 	$(STEP) cells  $(MAKE) --no-print-directory cells                     || status=1; \
-	$(STEP) liberty $(MAKE) --no-print-directory liberty verilog power-bench || status=1; \
+	$(STEP) liberty $(MAKE) --no-print-directory liberty verilog power-bench study-benches || status=1; \
 	$(STEP) block  $(MAKE) --no-print-directory block                     || status=1; \
 	$(STEP) checks $(MAKE) --no-print-directory $(CHECKS)                 || status=1; \
 	$(STEP) unit   $(PYTHON) -m pytest -q tests                           || status=1; \
 	$(STEP) signoff signoff run $(CONFIG)                                 || status=1; \
+	$(STEP) study  $(MAKE) --no-print-directory study                     || status=1; \
 	exit $$status
 
 checks: $(CHECKS)

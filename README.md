@@ -29,7 +29,7 @@ Liberty is characterised at the specification's corners below, from the project'
 
 ## 3. Building and testing
 
-The project needs a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, KLayout with its Python module (`PYTHON_EXE`), ngspice, OpenROAD, OpenSTA, Yosys, Icarus Verilog, and `signoff`, the project's sign-off command. `make` installs the Python packages it uses (pytest) on its first run and checks that the tools are present.
+The project needs a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, KLayout with its Python module (`PYTHON_EXE`), ngspice, OpenROAD, OpenSTA, Yosys, Icarus Verilog, and `signoff`, the project's sign-off command. `make` installs the Python packages it uses (pytest, matplotlib) on its first run and checks that the tools are present.
 
 | command | what it does |
 |---|---|
@@ -40,12 +40,14 @@ The project needs a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/
 | `make check-pins` | counts the on-grid Via2 access points of every signal pin in the cell LEF (at least two a pin) and runs OpenROAD's `pin_access` on the routed block; prints every miss as `CELL PIN reason` |
 | `make lvs-klayout` | runs the kit's KLayout LVS deck on every cell and on the merged block against their xschem netlists, and reads the comparison from each lvsdb, because the kit's runner exits 0 on a mismatch |
 | `make check-block` | simulates the routed netlist of the block `adder4` (a 4-bit ripple adder of FA_X1 with an overflow flag V and a borrow flag, and the reference adder of CMOS_FA_X1 with its overflow flag VC, on the same operands) with the cells' Verilog models over all 512 vectors, and four vectors in ngspice on the netlists that `signoff extract` writes, at the typical corner |
-| `make test` | runs everything CI runs: the build, the four checks above, the unit tests and `signoff run signoff/spl13hv.toml` |
+| `make test` | runs everything CI runs: the build, the four checks above, the unit tests, `signoff run signoff/spl13hv.toml` and `make study` |
 | `make power-bench` | writes the power testbench `benches/power.sp` from `spl/power.py`: every logic cell at loads of 1, 4 and 10 INV_RA_X1 inputs behind 100 um of Metal2, inputs toggling at exactly half of the 10 ns cycle boundaries (seed 20261220) with 1 ns edges, for 2 us; sign-off runs it at the typical corner and records `power_CELL_foN` |
+| `make study-benches` | writes the study's benches (`benches/sweep.sp`, `benches/chain_k*_*.sp`, `benches/adders.sp`) and their rows in the sign-off configuration (`signoff/study.toml`) from `study/benches.py`; sign-off runs them once, with the floor command `study/floor.py` |
+| `make study` | formats the study figures of the last `signoff run` (`build/signoff/spl13hv/spec/values.csv`) into `doc/study.rst`, with tables and plots in `build/study/`; it runs no simulation and stops where a figure is missing |
 | `python -m spl.compare` | prints the comparison of FA_X1 and XOR2_X1 with the CMOS references (area, largest input capacitance, slowest delay at 0.2 ns and 10 fF from the typical Liberty, power at fanout 4 from the last `signoff run`), with the kit's `sg13g2_xor2_1` at 1.2 V as context |
-| `make views` | copies the built LEF, Liberty and Verilog over the committed copies in `lef/`, `lib/` and `verilog/` |
+| `make views` | copies the built LEF, Liberty and Verilog over the committed copies in `lef/`, `lib/` and `verilog/`, and the built power and study benches over `benches/` and `signoff/study.toml` |
 
-`.ci/run` runs `make test`, prints the wall and CPU time of each step (`cells`, `liberty`, `block`, `checks`, `unit`, `signoff`) and of the whole run, and the open items of `signoff/pending`. Each characterisation works in a run folder of its own under `build/char`, with a folder for each worker inside it, so two characterisations started at once do not share decks or logs. The kit's LVS deck cannot compare a cell without devices, and it leaves the bulk nets of a tapless cell floating. `make lvs-klayout` therefore compares every cell in a short row beside a TAP, with the labels of the cell under test only, and the block flat at transistor level. Transistors of the xschem netlists are written as `M` lines for the deck, as the kit symbols' own LVS format does. The library is signed off only where the last line of `signoff run` reads `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failed item is on the pending list, and the library is then not signed off.
+`.ci/run` runs `make test`, prints the wall and CPU time of each step (`cells`, `liberty`, `block`, `checks`, `unit`, `signoff`, `study`) and of the whole run, and the open items of `signoff/pending`. Each characterisation works in a run folder of its own under `build/char`, with a folder for each worker inside it, so two characterisations started at once do not share decks or logs. The kit's LVS deck cannot compare a cell without devices, and it leaves the bulk nets of a tapless cell floating. `make lvs-klayout` therefore compares every cell in a short row beside a TAP, with the labels of the cell under test only, and the block flat at transistor level. Transistors of the xschem netlists are written as `M` lines for the deck, as the kit symbols' own LVS format does. The library is signed off only where the last line of `signoff run` reads `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failed item is on the pending list, and the library is then not signed off.
 
 ## 4. Repository
 
@@ -56,9 +58,14 @@ The repository is laid out as follows.
 | `spl/` | template and rule tables, layout builder, LEF writer, corner table, logic functions, arc plan, ngspice runner, characteriser, Liberty and Verilog writers, block netlister, and the own checks (rules, pins, KLayout LVS, block sums) |
 | `cells/NAME/` | xschem schematic and symbol, layout recipe |
 | `lef/`, `lib/`, `verilog/` | committed views, generated by the tools named in their headers |
-| `benches/` | ngspice testbenches run by sign-off |
+| `benches/` | ngspice testbenches run by sign-off, generated by `spl/power.py` and `study/benches.py` |
+| `study/` | the study's bench writer, its supply floor command and its report writer |
 | `block/adder4/` | block schematic, OpenROAD flow and GDS merge |
 | `block/` | Tcl procedures that the block flow sources (TAP placement and pitch check, antenna counts) and the block's pin access check |
 | `signoff/` | sign-off configuration, the specification's limits (a locked copy), the pending list |
 | `tests/` | unit tests, their inputs (`cases/`, `fixtures/`) and fault patches (`faults/`) |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, the comparison with CMOS and the study (`doc/study.rst`) |
+
+## 5. Study
+
+`doc/study.rst` reruns the measurements of "Single Ended Pass-Transistor Logic" on the kit's thick-oxide models: the supply floor VTN + |VTP| at each corner, the supply sweep of FA_X1 and its least power-delay product, the 60-stage pass chain with buffers every 1 to 6 stages on one and two supplies, and the block's 4-bit adders. Its figures come from the study rows of one `signoff run`, which it names. None of them is a pass mark.
