@@ -4,8 +4,9 @@
 * ------------------------------------------------------------------------------
 * Written by study/benches.py; make study-benches rewrites it.
 
-* Both adders of block adder4, each on its own supply, with 20 fF on
-* each sum and on the carry out. All nine inputs are random for
+* The two adders of block adder4, rebuilt from their cells without the
+* block's routing, each on its own supply, with 20 fF on each sum and
+* on the carry out. All nine inputs are random for
 * 50 cycles, which give the power; then A = 0101 and B = 1010 make
 * every bit propagate, and CIN rises and falls once for the carry delay.
 

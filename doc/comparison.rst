@@ -40,13 +40,25 @@ CMOS_FA_X1        56.45     15.67       0.603      28.0, 35.0, 48.8
 XOR2_X1           28.22     5.93        0.390      18.0, 21.2, 27.7
 CMOS_XOR2_X1      42.34     12.53       0.274      21.3, 24.3, 30.3
 sg13g2_xor2_1     14.52     5.75        0.193      not measured
+kit adder         47.17     8.53        0.405      not measured
 ================  ========  ==========  =========  ==========================
 
-The last row is context only. It is the kit's thin-oxide XOR at 1.2 V, read
-from the kit's own ``sg13g2_stdcell_typ_1p20V_25C.lib`` at the same slew and
-load. Its power was not measured, because the bench runs the project's cells
-on 3.3 V thick-oxide models. The kit has no full adder cell, so the full
-adder has no context row.
+The last two rows are context only, at 1.2 V on the kit's thin-oxide cells,
+read from the kit's own ``sg13g2_stdcell_typ_1p20V_25C.lib`` at the same slew
+and load. Their power was not measured, because the bench runs the project's
+cells on 3.3 V thick-oxide models. The kit has no full adder cell, so the kit
+adder is built as the plan's design review sets it (finding 5): two
+``sg13g2_xor2_1`` give P = A ^ B and S = P ^ CI, and an ``sg13g2_mux2_1``
+gives CO = P ? CI : A, the form of the SPL carry. Its area is that of the
+three cells, its input capacitance the largest sum of the pins that one adder
+input drives (CI: the second XOR's B and the multiplexer's A1), and its delay
+the slowest path, here A or B through P to CO. A path through P adds the
+slowest arc of the first XOR, loaded by the second XOR's A and the
+multiplexer's S, to the slowest arc of the second stage at the first stage's
+slowest output transition. The edges are not matched, so this delay is an
+upper bound. The kit adder's figures were printed by ``python -m
+spl.compare`` on 2026-12-21, with the ``spl/compare.py`` that added the kit
+adder, from the kit's Liberty, which no build of the project changes.
 
 3. Ratios
 =========

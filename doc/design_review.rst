@@ -119,8 +119,11 @@ change made to the plan and the check that covers it.
      - The sweep starts at the lowest supply at which FA_X1 passes all eight
        vectors at each corner. Lower points are listed in the bench's
        ``may_fail`` and reported as not functional.
-     - The study bench under sign-off in step 4 (row
-       ``release1:study:optimum_supply``).
+     - The ``sweep`` bench under sign-off (section 9). It runs at the
+       typical corner only, from 1.2 V; 1.2 and 1.3 V do not pass and are
+       reported as not functional in doc/study.rst. Sign-off drops a row
+       that misses a point, so the delay and power-delay rows start at the
+       lowest passing supply in place of a ``may_fail`` list.
    * - 5
      - The 1.2 V context adder of two ``sg13g2_xor2_1`` and one
        ``sg13g2_a21o_1``, with A = 1, B = 0 and CI = 0. No input of the a21o
@@ -128,7 +131,8 @@ change made to the plan and the check that covers it.
      - minor
      - The carry is taken from ``sg13g2_mux2_1`` as P ? CI : A, the form of
        the SPL carry.
-     - The study comparison run in step 4 (row ``release1:study:fa_xor``).
+     - ``python -m spl.compare`` (the kit adder row of doc/comparison.rst)
+       and ``tests/test_compare.py`` (section 9).
 
 3. Cases of the second review
 =============================
@@ -910,3 +914,185 @@ The findings below were made in step 4.
        with FA_X1 only because its gate area equals INV_RA_X1's.
      - The test reads INV_RA_X1's own macro.
      - ``tests/test_lef.py``.
+
+9. Step 4: the study
+====================
+
+9.1 Coverage
+------------
+
+The study reruns the paper's measurements on the kit's models and reports
+them in doc/study.rst; none of its figures is a pass mark. Its benches are
+written by ``study/benches.py`` and run once by ``signoff run`` as recorded
+rows of ``signoff/study.toml``; ``make study`` formats what they printed. The
+second methods and the searches are tested as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Item
+     - Run
+     - Tests
+   * - supply floor
+     - ``floor`` command (``study/floor.py``) at both sign-off corners, and
+       at ff, 3.6 V, -40 C from the typical run
+     - ``tests/test_study.py``: the two VT methods on the kit's devices at tt
+       within 0.15 V (VTN 0.6086 and 0.6593 V, VTP 0.6271 and 0.6496 V in
+       the run of section 9.3), extrapolation on an ideal device, constant
+       current just past its crossing, the fast header's two model sections,
+       a header with one section or no supply, a missing, garbled or short
+       sweep, a netlist without the cell
+   * - optimum supply
+     - ``sweep`` bench, 25 points from 1.2 to 3.6 V at typ_3p30V_25C
+     - level checks just past 0.9 and 0.1 of the supply on ideal outputs,
+       the Gray walk, the step of 0.1 V and its case just past, the optimum
+       and the lowest passing supply in both orders, a functional flag that
+       is not 0 or 1, a passing point without its delay
+   * - pass chain
+     - 14 ``chain_kK_single`` and ``chain_kK_dual`` benches, K = 1 to 6 and 10
+     - the count of pass devices, buffers and keepers of each chain, the
+       device sizes read from INV_RA_X1's schematic, a missing schematic, the
+       least power-delay product in both orders and within the paper's range
+   * - 4-bit adders
+     - ``adders`` bench
+     - power against alpha C V^2 f: the runs with and without the 20 fF
+       loads differ by 34.16 uW (FA_X1 adder) and 37.05 uW (CMOS adder)
+       against 33.76 and 41.38 uW for the 62 and 76 output edges counted at
+       half the supply. Delay at a quarter of the bench's 0.1 ns step:
+       FA_X1 adder 1.2767 and 1.2297 ns (rising CIN), 1.4240 and 1.4013 ns
+       (falling); CMOS adder 1.3734 and 1.3457 ns, 1.6249 and 1.6099 ns.
+       These were printed by ``pytest -s tests/test_study.py`` on
+       2026-12-20 and 2026-12-21.
+   * - study report
+     - ``make study`` in CI after ``signoff run``
+     - the report of ``tests/fixtures/study_values.csv``, a missing file, a
+       garbled value or place, a missing row
+   * - kit context adder
+     - ``python -m spl.compare``
+     - ``tests/test_compare.py``: the chained delay, capacitance and area of
+       a small case by hand, the slowest path in three orders, a transition
+       just past the table, an arc without a transition table, the kit
+       adder's area by hand
+
+9.2 Findings
+------------
+
+The findings below were made in step 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - No.
+     - Finding
+     - Change
+     - Covered by
+   * - 1
+     - One deck holding all twelve pass chains shared one time step and ran
+       for over 14 CPU minutes without finishing, against 14 to 48 s for a
+       chain alone.
+     - Each chain is a deck of its own, and the random part is cut to 20
+       cycles by count.
+     - The CI time of section 9.3.
+   * - 2
+     - Sign-off records a row only where every point gives a value. The
+       sweep's delay row, missing at the two points that do not pass, was
+       left out of ``spec/values.csv`` and ``report.json`` as a whole.
+     - The delay and power-delay rows start at 1.4 V, the lowest passing
+       supply of the first run; function and power rows start at 1.2 V.
+       Should FA_X1 stop passing at 1.4 V, the delay row loses a point and
+       ``make study`` stops.
+     - ``make study``; ``tests/test_study.py`` (a passing point without its
+       delay).
+   * - 3
+     - The FA_X1 adder's rising carry reads 4 % slower at the bench's 0.1 ns
+       step than at 0.025 ns.
+     - None; the delay test allows 6 %, below the 10 % and 15 % by which
+       the two edges differ.
+     - ``tests/test_study.py``.
+   * - 4
+     - Output toggles counted from the stimulus alone (46) missed the
+       glitches of the rippling carry, and the hand estimate read 25 uW
+       against 34 to 37 uW simulated.
+     - The test counts the edges where each loaded output crosses half the
+       supply.
+     - ``tests/test_study.py``.
+   * - 5
+     - With one supply the least power-delay product of the chain falls at
+       a buffer every 6 stages, the edge of the paper's range.
+     - A spacing of 10 is run as well; its product is higher, so the
+       optimum lies between 6 and 9. Spacings 7 to 9 were not run.
+     - doc/study.rst, section 4.
+   * - 6
+     - The FA_X1 adder draws 1.59 times the CMOS adder's power, where the
+       paper reports half or less, and its carry is 0.88 times as slow.
+     - None to the design; the figures are reported.
+     - doc/study.rst, section 5.
+   * - 7
+     - The fast corner is not a sign-off corner yet, so sign-off never runs
+       the floor at ff, 3.6 V, -40 C.
+     - The floor bench, run at the typical process, also runs the header
+       with its MOS sections changed to ff and its conditions to 3.6 V and
+       -40 C, and prints those figures with the suffix ``_ff``.
+     - ``tests/test_study.py`` (the fast header).
+
+9.3 CI time
+-----------
+
+The 2-core run below was made on a clean clone of main at commit 0c2e040,
+the study's first commit, with an empty HOME under ``taskset -c 0,1``. It
+exits 0 in 1836 s (30.6 min) and 50.6 core-minutes, against 1649 s and 45.3
+core-minutes for the same run at 7ffb8f0 before the study. The spacing of
+10 and the kit adder came after it; the 8-core run of the final commit is
+given in the closing note of the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 15 15
+
+   * - Step
+     - Runs
+     - 2 cores, wall (s)
+     - 2 cores, CPU (s)
+   * - cells
+     - 7 xschem netlists, 7 KLayout layouts, LEF, 7 ``signoff extract``
+     - 38.4
+     - 39.0
+   * - liberty
+     - characterisation at 2 corners, Liberty, Verilog, power and study
+       benches
+     - 775.3
+     - 1522.1
+   * - block
+     - xschem, one OpenROAD flow, one KLayout GDS merge
+     - 12.1
+     - 19.7
+   * - checks
+     - ``make check-rules check-pins lvs-klayout check-block``
+     - 73.6
+     - 101.4
+   * - unit
+     - ``pytest tests``
+     - 352.0
+     - 380.3
+   * - signoff
+     - ``signoff run signoff/spl13hv.toml``, whole, with four faults
+     - 578.0
+     - 965.5
+   * - study
+     - ``make study``
+     - 3.9
+     - 4.0
+
+The study's share was measured part by part. Its sign-off benches took 469
+s of CPU (user and system), each run alone with ``signoff sim`` at
+typ_3p30V_25C on 2026-12-21: floor 3 s, sweep 138 s, adders 56 s, the twelve
+chains of spacings 1 to 6 245 s, and the two chains of spacing 10, which
+came after the run above, 26 s. ``tests/test_study.py`` takes 95 to 102 s in
+the unit step, and ``make study`` 4 s. For the run above, without spacing
+10, that is about 546 s of its 3034 s of CPU, 18 %, and, with the benches
+spread over both cores, about 320 s of its 1836 s wall time, 17 %.
+The study stays inside the budget of section 12 of the plan; its random
+parts were cut by count (40 cycles for the sweep, 20 for the chains, 50 for
+the adders, against the paper's 200), and no point was dropped.

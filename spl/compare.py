@@ -15,6 +15,7 @@ ROOT     = Path(__file__).resolve().parents[1]
 LIBERTY  = ROOT / "lib" / "spl13hv_typ_3p30V_25C.lib"
 KIT_LIB  = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_CELL = "sg13g2_xor2_1"
+KIT_MUX  = "sg13g2_mux2_1"
 VALUES   = ROOT / "build" / "signoff" / "spl13hv" / "spec" / "values.csv"
 
 PAIRS    = [("FA_X1", "CMOS_FA_X1"), ("XOR2_X1", "CMOS_XOR2_X1")]
@@ -88,6 +89,72 @@ def input_capacitance(library, cell_name):
     return max(values)
 
 
+def pin_capacitance(library, cell_name, pin_name):
+    """Capacitance of one input pin, in fF."""
+    pin = library.one("cell", cell_name).one("pin", pin_name)
+    try:
+        return float(pin.attributes["capacitance"]) * cap_scale(library)
+    except (KeyError, ValueError):
+        raise CompareError(f"{cell_name}/{pin_name} has no capacitance") from None
+
+
+def slowest_arc(library, cell_name, related, slew_ns, load_ff):
+    """Slowest delay and slowest output transition of the arcs from `related`, in ns.
+
+    Each is the greatest over the cell's arcs from those pins, their whens
+    and both edges, taken apart, so the pair may come from different arcs.
+    """
+    cell = library.one("cell", cell_name)
+    scale = cap_scale(library)
+    delays, transitions = [], []
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            if timing.attributes.get("related_pin", "").strip('"') not in related:
+                continue
+            for kinds, found in ((("cell_rise", "cell_fall"), delays),
+                                 (("rise_transition", "fall_transition"), transitions)):
+                for kind in kinds:
+                    tables = timing.find(kind)
+                    if len(tables) != 1:
+                        raise CompareError(f"{cell_name}: an arc from "
+                                           f"{timing.attributes.get('related_pin')} has {len(tables)} {kind}")
+                    table = tables[0]
+                    found.append(interpolate(table_index(library, table, "index_1"),
+                                             table_index(library, table, "index_2"),
+                                             table_values(table), slew_ns, load_ff / scale))
+    if not delays:
+        raise CompareError(f"{cell_name} has no arc from {', '.join(related)}")
+    return max(delays), max(transitions)
+
+
+def context_adder(library, xor=KIT_CELL, mux=KIT_MUX, slew_ns=SLEW_NS, load_ff=LOAD_FF):
+    """The kit's context full adder: P = A ^ B, S = P ^ CI, CO = P ? CI : A.
+
+    Two XOR cells and a multiplexer with P on its select, A on A0 and CI on
+    A1, as the plan's design review (finding 5) sets. A path through P is
+    the slowest arc of the first XOR, loaded by the second XOR's A and the
+    multiplexer's S, plus the slowest arc of the second stage at the first
+    stage's slowest transition. The edges are not matched, so the sum is an
+    upper bound.
+    """
+    p_load = pin_capacitance(library, xor, "A") + pin_capacitance(library, mux, "S")
+    first, transition = slowest_arc(library, xor, ("A", "B"), slew_ns, p_load)
+    paths = [
+        (first + slowest_arc(library, xor, ("A",), transition, load_ff)[0], "A or B to P to S"),
+        (first + slowest_arc(library, mux, ("S",), transition, load_ff)[0], "A or B to P to CO"),
+        (slowest_arc(library, xor, ("B",), slew_ns, load_ff)[0], "CI to S"),
+        (slowest_arc(library, mux, ("A1",), slew_ns, load_ff)[0], "CI to CO"),
+        (slowest_arc(library, mux, ("A0",), slew_ns, load_ff)[0], "A to CO"),
+    ]
+    delay, arc = max(paths)
+    inputs = {"A": pin_capacitance(library, xor, "A") + pin_capacitance(library, mux, "A0"),
+              "B": pin_capacitance(library, xor, "B"),
+              "CI": pin_capacitance(library, xor, "B") + pin_capacitance(library, mux, "A1")}
+    area = 2 * float(library.one("cell", xor).attributes["area"]) \
+        + float(library.one("cell", mux).attributes["area"])
+    return {"area": area, "capacitance": max(inputs.values()), "delay": delay, "arc": arc}
+
+
 def cell_figures(library, cell_name):
     delay, arc = worst_delay(library, cell_name)
     return {"area": float(library.one("cell", cell_name).attributes["area"]),
@@ -141,7 +208,7 @@ def table(liberty=LIBERTY, kit=KIT_LIB, values=VALUES):
                 raise CompareError(f"no power figure {key}")
             figures[name]["power"] = power[key]
         rows.append((spl_cell, cmos_cell, figures))
-    return rows, cell_figures(kit_library, KIT_CELL)
+    return rows, cell_figures(kit_library, KIT_CELL), context_adder(kit_library)
 
 
 def main(argv=None):
@@ -149,7 +216,7 @@ def main(argv=None):
     parser.add_argument("--values", default=str(VALUES))
     args = parser.parse_args(argv)
     try:
-        rows, kit = table(values=args.values)
+        rows, kit, adder = table(values=args.values)
     except CompareError as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
@@ -165,6 +232,8 @@ def main(argv=None):
               f"{ratio['power']:9.2f}")
     print(f"{KIT_CELL:14s} {kit['area']:9.2f} {kit['capacitance']:7.2f} {kit['delay']:9.3f} "
           f"{'-':>9s}  {kit['arc']} (1.2 V, context)")
+    print(f"{'kit adder':14s} {adder['area']:9.2f} {adder['capacitance']:7.2f} {adder['delay']:9.3f} "
+          f"{'-':>9s}  {adder['arc']} (1.2 V, context: 2 {KIT_CELL} and {KIT_MUX}, upper bound)")
     return 0
 
 

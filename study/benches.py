@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------
 # benches.py    Study testbenches: supply sweep, pass chain and 4-bit adders
 # ------------------------------------------------------------------------------
-# Writes three ngspice decks that sign-off runs, once each, at the typical
-# corner. All three take their random inputs from the power bench's stimulus
-# (spl/power.py): the same seed, activity 0.5 at 100 MHz with 1 ns edges, as
-# in "Single Ended Pass-Transistor Logic", section 4. Power is averaged over
-# the random cycles; delay is taken on fixed edges after them, so that it never
-# depends on which random edge happened to be slowest.
+# Writes the study's ngspice decks (the FA_X1 supply sweep, one deck for each
+# of the twelve pass chains, the 4-bit adders) and the study's part of the
+# sign-off configuration, signoff/study.toml. Sign-off runs each deck once, at
+# the typical corner. All take their random inputs from the power bench's
+# stimulus (spl/power.py): the same seed, activity 0.5 at 100 MHz with 1 ns
+# edges, as in "Single Ended Pass-Transistor Logic", section 4. Power is
+# averaged over the random cycles; delay is taken on fixed edges after them, so
+# that it never depends on which random edge happened to be slowest.
 
 import argparse
 import sys
@@ -30,18 +32,20 @@ LOW         = 0.1        # share of the supply that reads as 0
 # functional. Sign-off records a row only where every point gives a value, so
 # delay and power-delay rows start at WORKING_FROM_V; if FA_X1 stops working
 # there, those rows lose a point and make study stops.
-SWEEP_FROM_V  = 1.2
+SWEEP_FROM_V   = 1.2
 WORKING_FROM_V = 1.4
-SWEEP_TO_V    = 3.6
-SWEEP_STEP_V  = 0.1
-SWEEP_CYCLES  = 40       # random cycles for power, 400 ns
-VECTOR_NS     = 50.0     # each of the eight vectors is held this long
-GRAY          = ((0, 0, 0), (0, 0, 1), (0, 1, 1), (0, 1, 0),
-                 (1, 1, 0), (1, 1, 1), (1, 0, 1), (1, 0, 0))
+SWEEP_TO_V     = 3.6
+SWEEP_STEP_V   = 0.1
+SWEEP_CYCLES   = 40       # random cycles for power, 400 ns
+VECTOR_NS      = 50.0     # each of the eight vectors is held this long
+GRAY           = ((0, 0, 0), (0, 0, 1), (0, 1, 1), (0, 1, 0),
+                  (1, 1, 0), (1, 1, 1), (1, 0, 1), (1, 0, 0))
 
-# 60-stage pass chain (paper, section 3.3)
+# 60-stage pass chain (paper, section 3.3). The paper puts a buffer every 1
+# to 6 stages; 10 is added to see past that range, since with one supply the
+# power-delay product still falls at 6.
 CHAIN_STAGES  = 60
-SPACINGS      = (1, 2, 3, 4, 5, 6)
+SPACINGS      = (1, 2, 3, 4, 5, 6, 10)
 CHAIN_CYCLES  = 20       # random cycles for power, 200 ns
 CHAIN_HOLD_NS = 30.0     # before and after each delay edge
 CHAIN_LOAD    = 4        # INV_RA_X1 inputs on the chain's output
@@ -357,8 +361,9 @@ def adder_deck(seed=power.SEED, cycles=ADDER_CYCLES, load_ff=ADDER_LOAD_FF, step
     lines = header_lines("4-bit ripple carry adders of FA_X1 and CMOS_FA_X1", "adders.sp",
                          "Carry delay and total power of the block's adders")
     lines += [
-        f"* Both adders of block adder4, each on its own supply, with {load_ff:g} fF on",
-        "* each sum and on the carry out. All nine inputs are random for",
+        "* The two adders of block adder4, rebuilt from their cells without the",
+        f"* block's routing, each on its own supply, with {load_ff:g} fF on each sum and",
+        "* on the carry out. All nine inputs are random for",
         f"* {cycles} cycles, which give the power; then A = 0101 and B = 1010 make",
         "* every bit propagate, and CIN rises and falls once for the carry delay.",
         "",

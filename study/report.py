@@ -19,16 +19,17 @@ from pathlib import Path
 
 from study import benches
 
-ROOT      = Path(__file__).resolve().parents[1]
-VALUES    = ROOT / "build" / "signoff" / "spl13hv" / "spec" / "values.csv"
-CORNERS   = ("typ_3p30V_25C", "slow_3p00V_125C")
-FAST      = "ff_3p60V_m40C"
-STEP_MAX  = 0.1          # largest supply step of the sweep, V
-TOP_V     = 3.6          # the sweep ends here
+ROOT       = Path(__file__).resolve().parents[1]
+VALUES     = ROOT / "build" / "signoff" / "spl13hv" / "spec" / "values.csv"
+CORNERS    = ("typ_3p30V_25C", "slow_3p00V_125C")
+FAST       = "ff_3p60V_m40C"
+STEP_MAX   = 0.1         # largest supply step of the sweep, V
+TOP_V      = 3.6         # the sweep ends here
 SUPPLY_EPS = 1e-6
 
 # The paper's results ("Single Ended Pass-Transistor Logic", sections 3.3, 5.2, 7)
 PAPER_SPACING = (4, 5)
+PAPER_WIDEST  = 6        # the paper's chains have a buffer every 1 to 6 stages
 
 
 class ReportError(Exception):
@@ -190,9 +191,12 @@ def chain_table(values):
     return chains
 
 
-def chain_optimum(chains, dual):
-    """The spacing with the least power-delay product; of equals, the fewer buffers."""
-    chosen = [chain for chain in chains if chain.dual == dual]
+def chain_optimum(chains, dual, widest=None):
+    """The spacing with the least power-delay product; of equals, the fewer buffers.
+
+    With `widest`, only spacings up to it take part.
+    """
+    chosen = [chain for chain in chains if chain.dual == dual and (widest is None or chain.spacing <= widest)]
     if not chosen:
         raise ReportError("no chain of this supply scheme")
     return min(chosen, key=lambda chain: (chain.pdp, -chain.spacing))
@@ -232,12 +236,16 @@ def run_name(values_path):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+        if changed:
+            commit += " with changes not yet committed"
     except (OSError, subprocess.CalledProcessError):
         commit = "no commit"
     return f"signoff run signoff/spl13hv.toml at {commit}, values written {stamp:%Y-%m-%d %H:%M} UTC"
 
 
-def plots(out, points, chains, optimum_v=None):
+def plots(out, points, chains, run, optimum_v=None):
     os.environ.setdefault("MPLCONFIGDIR", str(Path(out) / ".matplotlib"))
     import matplotlib
     matplotlib.use("Agg")
@@ -245,9 +253,9 @@ def plots(out, points, chains, optimum_v=None):
 
     working = [point for point in points if point.functional]
     figure, axes = pyplot.subplots(3, 1, figsize=(6, 8), sharex=True)
-    for axis, name, unit in zip(axes, ("delay", "power", "pdp"), ("ns", "uW", "fJ")):
+    for axis, name, label in zip(axes, ("delay", "power", "pdp"), ("delay (ns)", "power (uW)", "PDP (fJ)")):
         axis.plot([p.supply for p in working], [getattr(p, name) for p in working], "o-")
-        axis.set_ylabel(f"{name} ({unit})")
+        axis.set_ylabel(label)
         axis.grid(True)
     axes[0].set_yscale("log")
     if optimum_v is not None:
@@ -257,7 +265,8 @@ def plots(out, points, chains, optimum_v=None):
                           textcoords="offset points", xytext=(4, -12))
     axes[-1].set_xlabel("supply (V)")
     axes[0].set_title("FA_X1 across its supply, typical models")
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.text(0.01, 0.005, run, fontsize=6)
     figure.savefig(Path(out) / "sweep.png", dpi=100)
     pyplot.close(figure)
 
@@ -282,7 +291,8 @@ def plots(out, points, chains, optimum_v=None):
     axis.set_title("60-stage pass chain, buffer every k stages (k marked)")
     axis.grid(True)
     axis.legend()
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.005, run, fontsize=6)
     figure.savefig(Path(out) / "chain.png", dpi=100)
     pyplot.close(figure)
 
@@ -313,8 +323,9 @@ def report(values, run):
     add("")
     add(".. Written by study/report.py from the values of a sign-off run; make study rewrites it.")
     add("")
-    add(f"All figures below come from one run: {run}. The study benches are")
-    add("decks and a command under benches/ and study/, run once by sign-off as recorded rows")
+    add(f"All figures below come from one run: {run}.")
+    add("The study benches are decks and a command under benches/ and study/, run once by")
+    add("sign-off as recorded rows")
     add("without bounds (signoff/study.toml). Nothing here is a pass mark. The paper is")
     add("\"Single Ended Pass-Transistor Logic: A comparison with CMOS and CPL\".")
     add("")
@@ -390,8 +401,10 @@ def report(values, run):
     add("cells, with a buffer after every k stages and a restoring inverter at VDD at the end.")
     add("With one supply the buffers are restoring inverters (inverter and keeper) at 3.3 V;")
     add("with two they are simple inverters at VDDL, 2.5 V. Devices take INV_RA_X1's schematic")
-    add("sizes and the kit's junction estimates, with no wiring capacitance. The table gives")
-    add("each chain's power, slower-edge delay and PDP.")
+    add("sizes and the kit's junction estimates, with no wiring capacitance. k runs over the")
+    add(f"paper's 1 to {PAPER_WIDEST} and over " + ", ".join(str(k) for k in benches.SPACINGS if k > PAPER_WIDEST)
+        + ", added to see past that range. The table gives each chain's power,")
+    add("slower-edge delay and PDP.")
     add("")
     add(table(["k", "buffers", "power 1 supply (uW)", "delay 1 supply (ns)", "PDP 1 supply (fJ)",
                "power 2 supplies (uW)", "delay 2 supplies (ns)", "PDP 2 supplies (fJ)"],
@@ -402,14 +415,22 @@ def report(values, run):
     add("")
     fast_single = min((c for c in chains if not c.dual), key=lambda c: (c.delay, -c.spacing))
     fast_dual = min((c for c in chains if c.dual), key=lambda c: (c.delay, -c.spacing))
-    add(f"The least PDP falls at a buffer every {single.spacing} stages with one supply and every")
-    add(f"{dual.spacing} stages with two; the least delay at every {fast_single.spacing} and every "
-        f"{fast_dual.spacing} stages.")
-    add(f"The paper finds the optimum PDP at a buffer every {PAPER_SPACING[0]} or {PAPER_SPACING[1]} "
-        "stages in both cases")
-    add("(section 3.3).")
+    paper_single = chain_optimum(chains, False, PAPER_WIDEST)
+    paper_dual = chain_optimum(chains, True, PAPER_WIDEST)
+    add(f"Over the paper's spacings of 1 to {PAPER_WIDEST} the least PDP falls at a buffer every "
+        f"{paper_single.spacing} stages with one")
+    add(f"supply and every {paper_dual.spacing} with two. Over every spacing run it falls at "
+        f"{single.spacing} and {dual.spacing}, and the least")
+    add(f"delay at {fast_single.spacing} and {fast_dual.spacing}. The paper finds the optimum PDP at a "
+        f"buffer every {PAPER_SPACING[0]} or {PAPER_SPACING[1]} stages in")
+    add("both cases (section 3.3).")
     widest = max(benches.SPACINGS)
     for chain in (single, dual):
+        following = [k for k in benches.SPACINGS if k > chain.spacing]
+        if following and following[0] > chain.spacing + 1:
+            add(f"With {'two supplies' if chain.dual else 'one supply'}, spacings from "
+                f"{chain.spacing + 1} to {following[0] - 1} were not run, so the optimum")
+            add(f"lies between {chain.spacing} and {following[0] - 1}.")
         if chain.spacing == widest:
             add(f"With {'two supplies' if chain.dual else 'one supply'} the least PDP is at the widest "
                 f"spacing run, {widest}, so the optimum")
@@ -424,8 +445,9 @@ def report(values, run):
     add("5. 4-bit ripple carry adders")
     add("============================")
     add("")
-    add("Both adders of block adder4 are built from their extracted cells with 20 fF on each sum")
-    add("and on the carry out (paper, section 5.2). Power is the adder's total supply power;")
+    add("The bench rebuilds the two adders of block adder4, four FA_X1 and four CMOS_FA_X1 in")
+    add("ripple, from their extracted cells and without the block's routing, with 20 fF on each")
+    add("sum and on the carry out (paper, section 5.2). Power is the adder's total supply power;")
     add("delay is carry in to carry out with every bit propagating, slower edge. The two-supply")
     add("adder joins this table with its cells in step 6.")
     add("")
@@ -463,7 +485,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         values = read_values(args.values)
-        text, points, chains = report(values, run_name(args.values))
+        run = run_name(args.values)
+        text, points, chains = report(values, run)
     except ReportError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
@@ -473,7 +496,7 @@ def main(argv=None):
               [[p.supply, int(p.functional), p.delay, p.power, p.pdp] for p in points])
     write_csv(out / "chain.csv", ["spacing", "supplies", "power_uw", "delay_ns", "pdp_fj"],
               [[c.spacing, 2 if c.dual else 1, c.power, c.delay, c.pdp] for c in chains])
-    plots(out, points, chains, need(values, "floor_optimum"))
+    plots(out, points, chains, run, need(values, "floor_optimum"))
     Path(args.doc).write_text(text)
     print(f"study: wrote {args.doc} and {out}/sweep.csv, chain.csv, sweep.png, chain.png")
     return 0

@@ -106,3 +106,62 @@ def test_bad_power_rows_fail(tmp_path, body, message):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(CompareError, match="is missing"):
         compare.powers(tmp_path / "absent.csv")
+
+
+# --------------------------------------------------------- context adder ---
+# tests/cases/compare/context.lib by hand, at a 0.2 ns slew:
+#   first stage, A or B to P:   XOR B to X 0.50 ns, slowest transition 0.25 ns
+#   P to S:    XOR A to X at 0.25 ns   0.35 ns, path 0.85 ns
+#   P to CO:   MUX S to X at 0.25 ns   0.25 ns, path 0.75 ns
+#   CI to S 0.50 ns, CI to CO and A to CO 0.20 ns
+#   inputs: A 2.0 + 1.0, B 3.0, CI 3.0 + 1.5 fF; area 2 x 10 + 12
+
+CONTEXT = (CASES / "context.lib").read_text()
+
+
+def context(tmp_path, text=CONTEXT):
+    return compare.context_adder(library(text, tmp_path), xor="XOR", mux="MUX")
+
+
+def test_context_adder_against_hand(tmp_path):
+    figures = context(tmp_path)
+    assert figures["delay"] == pytest.approx(0.85) and figures["arc"] == "A or B to P to S"
+    assert figures["capacitance"] == pytest.approx(4.5)
+    assert figures["area"] == pytest.approx(32.0)
+
+
+def slower(pin, old, new):
+    """CONTEXT with the cell_rise of the arc from `pin` raised from `old` to `new`."""
+    head = f'''related_pin : "{pin}" ;
+        cell_rise (grid) {{
+          values ("{old}")'''
+    assert head in CONTEXT
+    return CONTEXT.replace(head, head.replace(old, new))
+
+
+@pytest.mark.parametrize("pin, old, new, delay, arc", [
+    ("S", '0.10, 0.10", "0.30, 0.30', '0.50, 0.50", "0.70, 0.70', 1.15, "A or B to P to CO"),
+    ("A0", '0.20, 0.20", "0.20, 0.20', '2.00, 2.00", "2.00, 2.00', 2.0, "A to CO"),
+])
+def test_context_adder_slowest_path_in_other_orders(tmp_path, pin, old, new, delay, arc):
+    figures = context(tmp_path, slower(pin, old, new))
+    assert figures["delay"] == pytest.approx(delay) and figures["arc"] == arc
+
+
+def test_context_transition_just_past_the_table_fails(tmp_path):
+    text = CONTEXT.replace('values ("0.25, 0.25", "0.25, 0.25")', 'values ("0.31, 0.31", "0.31, 0.31")')
+    with pytest.raises(CompareError, match="slew 0.31 lies outside"):
+        context(tmp_path, text)
+
+
+def test_context_arc_without_transition_fails(tmp_path):
+    start = CONTEXT.index("        rise_transition (grid)")
+    end = CONTEXT.index("        }", start) + len("        }\n")
+    with pytest.raises(CompareError, match="0 rise_transition"):
+        context(tmp_path, CONTEXT[:start] + CONTEXT[end:])
+
+
+def test_kit_context_adder_area_by_hand():
+    # two sg13g2_xor2_1 of 14.5152 um2 and one sg13g2_mux2_1 of 18.144 um2
+    figures = compare.context_adder(compare.read(compare.KIT_LIB))
+    assert figures["area"] == pytest.approx(2 * 14.5152 + 18.144)

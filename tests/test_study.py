@@ -230,6 +230,13 @@ def test_chain_optimum_in_both_orders():
     assert report.chain_optimum(chains, True).spacing == 3
 
 
+def test_chain_optimum_within_the_paper_range():
+    chains = [chain(5, False, 3.0), chain(6, False, 2.0), chain(10, False, 1.0)]
+    assert report.chain_optimum(chains, False, widest=6).spacing == 6
+    assert report.chain_optimum(list(reversed(chains)), False, widest=6).spacing == 6
+    assert report.chain_optimum(chains, False).spacing == 10
+
+
 def test_step_just_past_a_tenth_fails():
     report.check_steps([3.4, 3.5, 3.6])
     with pytest.raises(report.ReportError, match="over 0.1 V"):
