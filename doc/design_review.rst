@@ -1036,6 +1036,19 @@ The findings below were made in step 4.
        with its MOS sections changed to ff and its conditions to 3.6 V and
        -40 C, and prints those figures with the suffix ``_ff``.
      - ``tests/test_study.py`` (the fast header).
+   * - 8
+     - In the two-supply chain with a buffer every 4 stages, averaged from
+       20 to 30 ns after an input edge, VDDL sources 60 nA after the rising
+       edge and 51 nA after the falling one, and VDD 10.6 nA after the
+       falling one, where the last segment is high and the output keeper
+       lifts it from the VDDL level against the pass devices. Read once
+       from an added average of each
+       supply current in a copy of ``benches/chain_k4_dual.sp`` on
+       2026-12-21; not followed to a steady state.
+     - None here; the chain is a study circuit. It is the case of finding 6
+       of the second review, and bears on the static rows of LSH_X1 and of
+       the two-supply adder in step 6.
+     - Not covered; named in the closing note of the step.
 
 9.3 CI time
 -----------

@@ -4,8 +4,9 @@ Study: supply floor, optimum supply, pass chains and 4-bit adders
 
 .. Written by study/report.py from the values of a sign-off run; make study rewrites it.
 
-All figures below come from one run: signoff run signoff/spl13hv.toml at 03a67e8, values written 2026-12-20 23:58 UTC. The study benches are
-decks and a command under benches/ and study/, run once by sign-off as recorded rows
+All figures below come from one run: signoff run signoff/spl13hv.toml at baee398, values written 2026-12-21 00:50 UTC.
+The study benches are decks and a command under benches/ and study/, run once by
+sign-off as recorded rows
 without bounds (signoff/study.toml). Nothing here is a pass mark. The paper is
 "Single Ended Pass-Transistor Logic: A comparison with CMOS and CPL".
 
@@ -135,39 +136,43 @@ Each chain is 60 series pass NMOS with gates at VDD, driven and loaded by INV_RA
 cells, with a buffer after every k stages and a restoring inverter at VDD at the end.
 With one supply the buffers are restoring inverters (inverter and keeper) at 3.3 V;
 with two they are simple inverters at VDDL, 2.5 V. Devices take INV_RA_X1's schematic
-sizes and the kit's junction estimates, with no wiring capacitance. The table gives
-each chain's power, slower-edge delay and PDP.
+sizes and the kit's junction estimates, with no wiring capacitance. k runs over the
+paper's 1 to 6 and over 10, added to see past that range. The table gives each chain's power,
+slower-edge delay and PDP.
 
-+---+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
-| k | buffers | power 1 supply (uW) | delay 1 supply (ns) | PDP 1 supply (fJ) | power 2 supplies (uW) | delay 2 supplies (ns) | PDP 2 supplies (fJ) |
-+===+=========+=====================+=====================+===================+=======================+=======================+=====================+
-| 1 | 60      | 223                 | 8.92                | 1990              | 88.2                  | 7.35                  | 648                 |
-+---+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
-| 2 | 30      | 141                 | 6.57                | 926               | 61.5                  | 5.34                  | 328                 |
-+---+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
-| 3 | 20      | 116                 | 5.93                | 688               | 53                    | 4.81                  | 255                 |
-+---+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
-| 4 | 15      | 104                 | 5.78                | 600               | 49.7                  | 4.63                  | 230                 |
-+---+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
-| 5 | 12      | 97.3                | 5.79                | 564               | 48.2                  | 4.71                  | 227                 |
-+---+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
-| 6 | 10      | 93.8                | 5.91                | 555               | 47.6                  | 4.79                  | 228                 |
-+---+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
++----+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
+| k  | buffers | power 1 supply (uW) | delay 1 supply (ns) | PDP 1 supply (fJ) | power 2 supplies (uW) | delay 2 supplies (ns) | PDP 2 supplies (fJ) |
++====+=========+=====================+=====================+===================+=======================+=======================+=====================+
+| 1  | 60      | 223                 | 8.92                | 1990              | 88.2                  | 7.35                  | 648                 |
++----+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
+| 2  | 30      | 141                 | 6.57                | 926               | 61.5                  | 5.34                  | 328                 |
++----+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
+| 3  | 20      | 116                 | 5.93                | 688               | 53                    | 4.81                  | 255                 |
++----+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
+| 4  | 15      | 104                 | 5.78                | 600               | 49.7                  | 4.63                  | 230                 |
++----+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
+| 5  | 12      | 97.3                | 5.79                | 564               | 48.2                  | 4.71                  | 227                 |
++----+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
+| 6  | 10      | 93.8                | 5.91                | 555               | 47.6                  | 4.79                  | 228                 |
++----+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
+| 10 | 6       | 93.1                | 6.96                | 648               | 50                    | 5.47                  | 273                 |
++----+---------+---------------------+---------------------+-------------------+-----------------------+-----------------------+---------------------+
 
-The least PDP falls at a buffer every 6 stages with one supply and every
-5 stages with two; the least delay at every 4 and every 4 stages.
-The paper finds the optimum PDP at a buffer every 4 or 5 stages in both cases
-(section 3.3).
-With one supply the least PDP is at the widest spacing run, 6, so the optimum
-may lie beyond it; spacings over 6 were not run.
-Two supplies take 0.40 to 0.51 times the power of one, spacing for spacing.
+Over the paper's spacings of 1 to 6 the least PDP falls at a buffer every 6 stages with one
+supply and every 5 with two. Over every spacing run it falls at 6 and 5, and the least
+delay at 4 and 4. The paper finds the optimum PDP at a buffer every 4 or 5 stages in
+both cases (section 3.3).
+With one supply, spacings from 7 to 9 were not run, so the optimum
+lies between 6 and 9.
+Two supplies take 0.40 to 0.54 times the power of one, spacing for spacing.
 The plot of power against delay is build/study/chain.png.
 
 5. 4-bit ripple carry adders
 ============================
 
-Both adders of block adder4 are built from their extracted cells with 20 fF on each sum
-and on the carry out (paper, section 5.2). Power is the adder's total supply power;
+The bench rebuilds the two adders of block adder4, four FA_X1 and four CMOS_FA_X1 in
+ripple, from their extracted cells and without the block's routing, with 20 fF on each
+sum and on the carry out (paper, section 5.2). Power is the adder's total supply power;
 delay is carry in to carry out with every bit propagating, slower edge. The two-supply
 adder joins this table with its cells in step 6.
 
