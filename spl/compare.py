@@ -4,12 +4,12 @@
 
 import argparse
 import bisect
-import csv
 import sys
 from pathlib import Path
 
 from spl.liberty import LibertyError, read_liberty, table_index, table_values
 from spl.ngspice import PDK_ROOT
+from spl.values import ValuesError, read_values
 
 ROOT     = Path(__file__).resolve().parents[1]
 LIBERTY  = ROOT / "lib" / "spl13hv_typ_3p30V_25C.lib"
@@ -164,21 +164,20 @@ def cell_figures(library, cell_name):
 # ----------------------------------------------------------------- power ---
 
 def powers(path=VALUES):
-    """Power figures of the power bench from sign-off's values table, in uW."""
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"{path} is missing; run signoff run first")
+    """Power figures of the power bench from sign-off's values table, in uW.
+
+    Each power row must stand once, at its one corner.
+    """
+    try:
+        table = read_values(path)
+    except ValuesError as error:
+        raise CompareError(str(error)) from None
     found = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            name = row.get("row") or ""
-            if name.startswith("power_"):
-                if name[len("power_"):] in found:
-                    raise CompareError(f"{path}: {name} appears twice")
-                try:
-                    found[name[len("power_"):]] = float(row["value"])
-                except (KeyError, TypeError, ValueError):
-                    raise CompareError(f"{path}: unreadable row {row}") from None
+    for (row, _, _), value in table.items():
+        if row.startswith("power_"):
+            if row[len("power_"):] in found:
+                raise CompareError(f"{path}: {row} appears twice")
+            found[row[len("power_"):]] = value
     if not found:
         raise CompareError(f"{path} holds no power figure")
     return found

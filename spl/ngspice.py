@@ -68,6 +68,31 @@ def parse_measures(text, names):
 
 # ---------------------------------------------------------------- running ---
 
+def run_deck(folder, name, text):
+    """Run one deck alone in `folder` and return what ngspice printed.
+
+    ngspice 45 reads the .spiceinit of its working folder ahead of the one
+    named by SPICE_USERINIT_DIR, so both point at `folder`. The deck and its
+    log are kept there as NAME.sp and NAME.log.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(text)
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(PDK_ROOT),
+                   "SPICE_USERINIT_DIR": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode:
+        raise SpiceError(f"ngspice failed on {folder / name}.sp (exit {result.returncode})")
+    return log
+
+
 class Runner:
     """Worker pool with a run folder of its own and a folder per worker in it.
 

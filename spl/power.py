@@ -55,16 +55,30 @@ def toggles(sequence):
     return sum(first != second for first, second in zip(sequence, sequence[1:]))
 
 
-def pwl(sequence):
+def waveform(first, changes, edge_ns=EDGE_NS):
+    """A pwl source text: level `first` at 0, then (time ns, level) changes.
+
+    Each change starts at its time and takes `edge_ns`; levels are 0 or 1 of
+    {vdd}. A change to the level already held is dropped.
+    """
     level = ["0", "{vdd}"]
-    points = [f"0 {level[sequence[0]]}"]
-    for cycle in range(1, len(sequence)):
-        if sequence[cycle] != sequence[cycle - 1]:
-            start = cycle * PERIOD_NS
-            points += [f"{start:g}n {level[sequence[cycle - 1]]}",
-                       f"{start + EDGE_NS:g}n {level[sequence[cycle]]}"]
+    points, current = [f"0 {level[first]}"], first
+    for time, value in changes:
+        if value == current:
+            continue
+        points += [f"{time:g}n {level[current]}", f"{time + edge_ns:g}n {level[value]}"]
+        current = value
     rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
     return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def cycle_changes(sequence, start_ns=0.0):
+    """(time ns, level) of every cycle boundary after the first cycle."""
+    return [(start_ns + cycle * PERIOD_NS, value) for cycle, value in enumerate(sequence) if cycle]
+
+
+def pwl(sequence):
+    return waveform(sequence[0], cycle_changes(sequence))
 
 
 # ------------------------------------------------------------------- load ---

@@ -95,7 +95,7 @@ def read_netlist(path):
                 raise RuleError(f"{path}: line {number}: .ends without .subckt")
             closed = True
         elif head.startswith("x") and cell is not None and not closed:
-            devices.append(_device(words, number, path))
+            devices.append(read_device(words, number, path))
         else:
             raise RuleError(f"{path}: line {number} not understood: {text.strip()}")
 
@@ -104,7 +104,8 @@ def read_netlist(path):
     return Netlist(cell, ports, devices, path)
 
 
-def _device(words, number, path):
+def read_device(words, number, path):
+    """A device of one X line, from its nodes, model and w, l and ng."""
     nodes = [word for word in words[1:] if "=" not in word]
     parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
     if len(nodes) != 5:
@@ -171,6 +172,24 @@ def pass_devices(devices, supplies):
                 seen.add(other)
                 todo.append(other)
     return found
+
+
+def restoring_stage(devices, supplies):
+    """Pass device, restoring inverter NMOS and PMOS, and keeper of a cell
+    with one pass node, such as INV_RA_X1."""
+    nodes = pass_nodes(devices, supplies)
+    passing = [device for device in devices if device.name in pass_devices(devices, supplies)]
+    if len(nodes) != 1 or not passing:
+        raise RuleError(f"{len(nodes)} pass nodes and {len(passing)} pass devices, not one node and its devices")
+    node = next(iter(nodes))
+    keepers = nodes[node]
+    stage = [device for device in devices if device.gate == node and device not in keepers]
+    nmos = [device for device in stage if device.kind == "nmos"]
+    pmos = [device for device in stage if device.kind == "pmos"]
+    if len(keepers) != 1 or len(nmos) != 1 or len(pmos) != 1:
+        raise RuleError(f"the pass node {node} has {len(keepers)} keepers and {len(nmos)} NMOS and "
+                        f"{len(pmos)} PMOS gates, not one restoring inverter and its keeper")
+    return {"pass": passing[0], "n": nmos[0], "p": pmos[0], "keeper": keepers[0]}
 
 
 # ------------------------------------------------------------------ rules ---

@@ -66,28 +66,7 @@ def supplies_list():
     return [round(SWEEP_FROM_V + index * SWEEP_STEP_V, 3) for index in range(count + 1)]
 
 
-# --------------------------------------------------------------- waveforms ---
-
-def waveform(first, changes):
-    """A pwl source text: level `first` at 0, then (time ns, level) changes.
-
-    Each change starts at its time and takes EDGE_NS; levels are 0 or 1 of
-    {vdd}. A change to the level already held is dropped.
-    """
-    level = ["0", "{vdd}"]
-    points, current = [f"0 {level[first]}"], first
-    for time, value in changes:
-        if value == current:
-            continue
-        points += [f"{time:g}n {level[current]}", f"{time + EDGE_NS:g}n {level[value]}"]
-        current = value
-    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
-    return "pwl(" + "\n+ ".join(rows) + ")"
-
-
-def random_changes(sequence, start_ns=0.0):
-    return [(start_ns + cycle * PERIOD_NS, value) for cycle, value in enumerate(sequence) if cycle]
-
+# -------------------------------------------------------------- deck parts ---
 
 def header_lines(title, name, text):
     rule = "* " + "-" * 78
@@ -157,9 +136,9 @@ def sweep_deck(load_ff, seed=power.SEED, cycles=SWEEP_CYCLES):
     ]
     for index, pin in enumerate(pins):
         changes = [(VECTOR_NS * (step + 1), vector[index]) for step, vector in enumerate(walk)]
-        changes += random_changes(levels[pin], random_start)
+        changes += power.cycle_changes(levels[pin], random_start)
         changes.insert(len(walk), (random_start, levels[pin][0]))
-        lines.append(f"V{pin} in_{pin.lower()} 0 {waveform(GRAY[0][index], changes)}")
+        lines.append(f"V{pin} in_{pin.lower()} 0 {power.waveform(GRAY[0][index], changes)}")
     lines += [
         "",
         "XFA in_a in_b in_ci s co vdd vss FA_X1",
@@ -210,20 +189,10 @@ def chain_devices(schematic=SCHEMATIC):
         netlist = rule_check.read_netlist(schematic)
     except rule_check.RuleError as error:
         raise BenchError(f"{error}; run make netlists first") from None
-    devices = netlist.devices
-    supplies = ["VDD", "VSS"]
-    nodes = rule_check.pass_nodes(devices, supplies)
-    passing = [device for device in devices if device.name in rule_check.pass_devices(devices, supplies)]
-    if len(nodes) != 1 or not passing:
-        raise BenchError(f"{schematic}: expected one pass node and its pass devices")
-    node = next(iter(nodes))
-    keepers = nodes[node]
-    stage = [device for device in devices if device.gate == node and device not in keepers]
-    nmos = [device for device in stage if device.kind == "nmos"]
-    pmos = [device for device in stage if device.kind == "pmos"]
-    if len(keepers) != 1 or len(nmos) != 1 or len(pmos) != 1:
-        raise BenchError(f"{schematic}: expected one keeper and one restoring inverter")
-    return {"pass": passing[0], "n": nmos[0], "p": pmos[0], "keeper": keepers[0]}
+    try:
+        return rule_check.restoring_stage(netlist.devices, ["VDD", "VSS"])
+    except rule_check.RuleError as error:
+        raise BenchError(f"{schematic}: {error}") from None
 
 
 def _size(device):
@@ -281,7 +250,7 @@ def chain_deck(spacing, dual, seed=power.SEED, cycles=CHAIN_CYCLES, sizes=None):
     rise = random_end + CHAIN_HOLD_NS
     fall = rise + CHAIN_HOLD_NS
     stop = fall + CHAIN_HOLD_NS
-    changes = random_changes(levels) + [(random_end, 0), (rise, 1), (fall, 0)]
+    changes = power.cycle_changes(levels) + [(random_end, 0), (rise, 1), (fall, 0)]
 
     lines = header_lines(f"60-stage pass transistor chain, a buffer every {spacing}, "
                          + ("VDD and VDDL" if dual else "one supply"),
@@ -303,7 +272,7 @@ def chain_deck(spacing, dual, seed=power.SEED, cycles=CHAIN_CYCLES, sizes=None):
         "VSS vss 0 0",
         "VGATE vdd_gate 0 {vdd}",
         "VLOAD vdd_load 0 {vdd}",
-        f"VIN in 0 {waveform(levels[0], changes)}",
+        f"VIN in 0 {power.waveform(levels[0], changes)}",
         "",
     ]
     lines += chain_stage_lines(name, spacing, dual, sizes) + [""]
@@ -373,14 +342,14 @@ def adder_deck(seed=power.SEED, cycles=ADDER_CYCLES, load_ff=ADDER_LOAD_FF, step
     ]
     for pin in pins:
         if levels:
-            first, changes = levels[pin][0], random_changes(levels[pin])
+            first, changes = levels[pin][0], power.cycle_changes(levels[pin])
         else:
             first, changes = 0, []
         if pin == "CIN":
             changes += [(random_end, 0), (rise, 1), (fall, 0)]
         else:
             changes += [(random_end, int(propagate[pin]))]
-        lines.append(f"V{pin} in_{pin.lower()} 0 {waveform(first, changes)}")
+        lines.append(f"V{pin} in_{pin.lower()} 0 {power.waveform(first, changes)}")
     lines.append("")
     for name, cell in ADDERS:
         lines.append(f"VDD_{name} vdd_{name} 0 {{vdd}}")

@@ -22,12 +22,11 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from spl import rule_check
-from spl.ngspice import spiceinit
+from spl import block, rule_check
+from spl.ngspice import SpiceError, run_deck
 
 VDS_V      = 0.1
 CURRENT_A  = 100e-9     # times W / L
@@ -42,41 +41,27 @@ class FloorError(Exception):
 
 # ---------------------------------------------------------------- devices ---
 
-def devices(path, cell, folder):
+def devices(path, cell):
     """The pass NMOS and the restoring inverter's PMOS of `cell` in `path`.
 
     The extracted wiring capacitors are left out, since the devices and their
     connections alone say which is which.
     """
-    text = Path(path).read_text() if Path(path).is_file() else None
-    if text is None:
+    if not Path(path).is_file():
         raise FloorError(f"{path} is missing")
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*",
-                      text, re.M | re.S | re.I)
-    if not match:
-        raise FloorError(f"{path} has no subcircuit {cell}")
-    kept = [line for line in match.group(0).splitlines() if not re.match(r"[CcRr]", line)]
-    single = Path(folder) / f"{cell}.devices.spice"
-    single.write_text("\n".join(kept) + "\n")
     try:
-        netlist = rule_check.read_netlist(single)
+        subcircuits = block.read_subcircuits(Path(path).read_text())
+    except block.NetlistError as error:
+        raise FloorError(f"{path}: {error}") from None
+    if cell not in subcircuits:
+        raise FloorError(f"{path} has no subcircuit {cell}")
+    subcircuit = subcircuits[cell]
+    try:
+        found = [rule_check.read_device(words, number, path) for number, words in subcircuit["instances"]]
+        stage = rule_check.restoring_stage(found, [port for port in subcircuit["ports"] if port in SUPPLIES])
     except rule_check.RuleError as error:
-        raise FloorError(str(error)) from None
-
-    supplies = [port for port in netlist.ports if port in SUPPLIES]
-    passing = rule_check.pass_devices(netlist.devices, supplies)
-    nodes = rule_check.pass_nodes(netlist.devices, supplies)
-    nmos = sorted((device for device in netlist.devices if device.name in passing),
-                  key=lambda device: device.line)
-    pmos = sorted((device for device in netlist.devices
-                   if device.kind == "pmos" and device.gate in nodes
-                   and {device.source, device.drain} & set(supplies)),
-                  key=lambda device: device.line)
-    if not nmos:
-        raise FloorError(f"{cell} has no pass NMOS")
-    if not pmos:
-        raise FloorError(f"{cell} has no restoring inverter PMOS")
-    return nmos[0], pmos[0]
+        raise FloorError(f"{path}: {cell}: {error}") from None
+    return stage["pass"], stage["p"]
 
 
 # ------------------------------------------------------------------- deck ---
@@ -193,16 +178,11 @@ def thresholds(folder, nmos, pmos):
 
 
 def run(folder, header, nmos, pmos):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "floor.sp").write_text(deck(header, nmos, pmos, "sweep"))
-    result = subprocess.run(["ngspice", "-b", "floor.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve()),
-                                 "OMP_NUM_THREADS": "1"})
-    (folder / "floor.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise FloorError(f"ngspice failed in {folder} (exit {result.returncode})")
-    if re.search(r"^\s*Error\b", result.stdout + result.stderr, re.M):
+    try:
+        log = run_deck(folder, "floor", deck(header, nmos, pmos, "sweep"))
+    except SpiceError as error:
+        raise FloorError(str(error)) from None
+    if re.search(r"^\s*Error\b", log, re.M):
         raise FloorError(f"ngspice printed an error in {folder / 'floor.log'}")
     values = thresholds(folder, nmos, pmos)
     values["floor"] = values["vtn_cc"] + values["vtp_cc"]
@@ -229,7 +209,7 @@ def main(argv=None):
         header = Path(args.header).read_text()
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
-        nmos, pmos = devices(args.netlist, args.cell, out)
+        nmos, pmos = devices(args.netlist, args.cell)
         print(f"* pass NMOS {nmos.name} {nmos.width:g}/{nmos.length:g} um, "
               f"restoring PMOS {pmos.name} {pmos.width:g}/{pmos.length:g} um")
         runs = [("", header)]

@@ -8,15 +8,14 @@
 
 import argparse
 import csv
-import math
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
+from spl import values as values_table
 from study import benches
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -38,52 +37,11 @@ class ReportError(Exception):
 
 # ------------------------------------------------------------------ values ---
 
-@dataclass(frozen=True)
-class Value:
-    row:   str
-    where: str
-    value: float
-    unit:  str
-
-
 def read_values(path):
-    """Rows of values.csv keyed by (row, corner, supply or None)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path} is missing; run signoff run first")
-    values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise ReportError(f"{path} has no row, where, value and unit columns")
-        for number, record in enumerate(reader, 2):
-            key = place(record["where"], path, number)
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise ReportError(f"{path}: line {number}: {record['row']} = {record['value']!r} "
-                                  "is not a number") from None
-            if not math.isfinite(value):
-                raise ReportError(f"{path}: line {number}: {record['row']} is {value}")
-            full = (record["row"],) + key
-            if full in values:
-                raise ReportError(f"{path}: line {number}: {record['row']} at {record['where']} twice")
-            values[full] = Value(record["row"], record["where"], value, record["unit"] or "")
-    return values
-
-
-def place(where, path, number):
-    """(corner, supply) of a 'where' field: 'typ_3p30V_25C' or 'typ_3p30V_25C vdd=1.2'."""
-    words = (where or "").split()
-    if not words or len(words) > 2:
-        raise ReportError(f"{path}: line {number}: 'where' is {where!r}")
-    supply = None
-    if len(words) == 2:
-        match = re.fullmatch(r"vdd=([0-9.]+)", words[1])
-        if not match:
-            raise ReportError(f"{path}: line {number}: 'where' is {where!r}")
-        supply = round(float(match.group(1)), 3)
-    return (words[0], supply)
+    try:
+        return values_table.read_values(path)
+    except values_table.ValuesError as error:
+        raise ReportError(str(error)) from None
 
 
 def need(values, row, corner=CORNERS[0], supply=None):
@@ -91,7 +49,7 @@ def need(values, row, corner=CORNERS[0], supply=None):
     if key not in values:
         at = corner + (f" at {supply:g} V" if supply is not None else "")
         raise ReportError(f"row {row} has no value at {at}")
-    return values[key].value
+    return values[key]
 
 
 # ------------------------------------------------------------------- floor ---

@@ -3,16 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from spl import corners
-from spl.ngspice import MODELS, PDK_ROOT, spiceinit
+from spl.ngspice import MODELS, SpiceError, run_deck
 
 ROOT      = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -68,18 +66,10 @@ def header(title, corner, netlist):
     ))
 
 
-# ngspice 45 reads the .spiceinit of its working folder ahead of the one
-# named by SPICE_USERINIT_DIR, so both point at the run folder.
 def ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(deck)
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT),
-                       SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    assert result.returncode == 0, f"ngspice failed in {folder}:\n{log[-2000:]}"
-    return log
+    """Run a deck in `folder`; a failed run fails the test with its log's end."""
+    try:
+        return run_deck(folder, "run", deck)
+    except SpiceError as error:
+        log = Path(folder) / "run.log"
+        pytest.fail(f"{error}:\n{log.read_text()[-2000:] if log.is_file() else ''}")

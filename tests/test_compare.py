@@ -93,7 +93,7 @@ def test_power_rows_read(tmp_path):
 
 @pytest.mark.parametrize("body, message", [
     ("", "holds no power figure"),
-    ("power_FA_X1_fo4,typ_3p30V_25C,many,uW,layout\n", "unreadable row"),
+    ("power_FA_X1_fo4,typ_3p30V_25C,many,uW,layout\n", "is not a number"),
     ("power_FA_X1_fo4,typ_3p30V_25C,1,uW,layout\npower_FA_X1_fo4,typ_3p30V_25C,2,uW,layout\n", "twice"),
 ])
 def test_bad_power_rows_fail(tmp_path, body, message):

@@ -63,14 +63,14 @@ def test_short_sweep_fails(tmp_path):
 
 
 def test_devices_are_the_pass_nmos_and_the_restoring_pmos(tmp_path):
-    nmos, pmos = floor.devices(extracted_netlist("INV_RA_X1"), "INV_RA_X1", tmp_path)
+    nmos, pmos = floor.devices(extracted_netlist("INV_RA_X1"), "INV_RA_X1")
     assert (nmos.model, nmos.width, nmos.length) == ("sg13_hv_nmos", 0.6, 0.45)
     assert (pmos.model, pmos.width, pmos.length) == ("sg13_hv_pmos", 1.0, 0.4)
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
     with pytest.raises(floor.FloorError, match="no subcircuit nokit"):
-        floor.devices(extracted_netlist("INV_RA_X1"), "nokit", tmp_path)
+        floor.devices(extracted_netlist("INV_RA_X1"), "nokit")
 
 
 SIGNOFF_LIKE = """\
@@ -110,7 +110,7 @@ def test_two_methods_agree_on_the_kit_devices(tmp_path):
     """
     corner = typical_corner()
     netlist = extracted_netlist("INV_RA_X1")
-    nmos, pmos = floor.devices(netlist, "INV_RA_X1", tmp_path)
+    nmos, pmos = floor.devices(netlist, "INV_RA_X1")
     text = header("threshold", corner, netlist)
     values = floor.run(tmp_path / "run", text, nmos, pmos)
     print("floor at tt: " + ", ".join(f"{name} {value:.4f} V" for name, value in values.items()))
@@ -382,3 +382,8 @@ def test_adder_delay_at_a_finer_time_step(tmp_path):
         for edge, value in (("rise", rise), ("fall", fall)):
             assert figure(fine, f"{adder}_delay_{edge}") == pytest.approx(value, rel=DELAY_TOLERANCE), \
                 (adder, edge)
+
+
+def test_cell_with_more_than_one_pass_node_fails():
+    with pytest.raises(benches.BenchError, match="pass nodes"):
+        benches.chain_devices(ROOT / "build" / "netlist" / "FA_X1.spice")
