@@ -5,21 +5,56 @@ spl13hv row template and cells
 1. Template
 ===========
 
-The row template is the one of the plan except for the signal pin length (section 2), and every number lives in ``spl/template.py``. Cells are 4.20 um high (ten Metal1 tracks of 0.42 um) and a whole number of 0.48 um sites wide, on the site ``spl13hv_site``. The VDD and VSS rails are Metal1, 0.44 um wide, centred on the top and bottom edges. Signal pins are vertical Metal2, 0.20 um wide, centred on a pin track at x = 0.24 + 0.48 k, and at least 1.13 um long. INV_RA_X1's pins run from y = 1.535 to 2.665 um, so each holds a Via2 on the three Metal3 tracks at y = 1.68, 2.10 and 2.52 um.
+Every cell sits on one row template, whose numbers are kept in ``spl/template.py`` and read by the layouts, the LEF and the block flow. Cells are ten Metal1 tracks high and a whole number of sites wide, on the site ``spl13hv_site``. The VDD and VSS rails are Metal1, centred on the top and bottom edges, so that flipped rows share them, and the NWell reaches past the top edge into the NWell of the flipped row above. Signal pins are vertical Metal2, centred on a pin track. ThickGateOx covers exactly the cell box, so device Activ relies on its neighbours for TGO.a, and every row is closed by TAP at its ends and filled with FILL1. The template is the one of the plan except for the signal pin length (section 2).
 
-The bands of the template are listed below with the rule that sets each edge.
+The numbers of the template are listed below with the rule or reason that sets each. The y values are measured from the bottom edge of an unflipped cell. Where a number leaves room to its rule, the room is given.
 
-========================  ==================  ===========================
-item                      y (um)              set by
-========================  ==================  ===========================
-NMOS Activ                0.40 to 1.20        M1.b to the rail, NW.d1
-NWell                     1.82 to 4.51        NW.d1, NW.c1 in a lone row
-PMOS Activ                2.44 to 3.80        NW.c1, pSD.i1
-pSD                       1.82 to 4.20        pSD.i1, pSD.j1
-ThickGateOx               cell box            TGO.a from the neighbours
-========================  ==================  ===========================
+==============================  ==========  =====  ==============================================================
+item                            value       unit   set by
+==============================  ==========  =====  ==============================================================
+cell height                     4.20        um     track count times track pitch
+track count                     10                 2.04 um of rail and well spacings below plus the NMOS band of
+                                                   0.80 um and the PMOS band of 1.36 um
+track pitch                     0.42        um     Metal1 and Metal3 pitch of the technology LEF
+Metal3 track offset             0           um     Metal3 offset of the technology LEF
+site width                      0.48        um     Metal2 pitch of the technology LEF
+manufacturing grid              0.005       um     grid of the technology LEF and the DRC deck
+VDD and VSS rail width          0.44        um     no rule, the width of the kit's ``sg13g2_stdcell`` rails
+Metal1 wiring tracks            2 to 8      track  lowest track on which a 0.16 um wire (M1.a) keeps M1.b to the
+                                                   VSS rail, and its mirror image under the VDD rail
+Metal2 pin track offset         0.24        um     half a site, which keeps every pin track off the cell edges
+Metal2 pin track pitch          0.48        um     one site
+signal pin width                0.20        um     Metal2 width of the technology LEF
+Via2 pad on Metal2              0.29        um     Via2 cut (V2.a) and the Metal2 endcap enclosure (V2.c1) at
+                                                   both ends
+access points of a pin          2                  on-grid Metal2 to Metal3 points that ``make check-pins``
+                                                   requires of every signal pin
+signal pin length, least        1.13        um     one Metal3 pitch for each access point plus a Via2 pad, so
+                                                   the points are found wherever the pin sits
+VDDL pin tracks                 1 to 9      track  one track inside each rail, the longest pin that stays off
+                                                   the rail tracks, on the last pin track
+NMOS Activ bottom               0.40        um     half the rail plus M1.b, because the PCells' Metal1 reaches
+                                                   the Activ edge
+NMOS Activ top                  1.20        um     NMOS band of 0.80 um, the widest NMOS finger
+NWell bottom                    1.82        um     NW.d1 above the NMOS band
+PMOS Activ bottom               2.44        um     NW.c1 inside the NWell
+PMOS Activ top                  3.80        um     pSD.i1 inside the pSD edge, which leaves a PMOS band of
+                                                   1.36 um (the widest PMOS finger), and equally half the rail
+                                                   plus M1.b
+NWell top                       4.51        um     at least NW.c1 above the PMOS band in a lone row, which needs
+                                                   4.42 um, so 0.09 um is to spare
+pSD bottom                      1.82        um     the NWell edge, 0.62 um above the NMOS band where pSD.j1
+                                                   needs 0.40 um
+pSD top                         4.20        um     the top edge, where the flipped row above continues the pSD
+device Activ to a cell side     0.135       um     half of TGO.a, which keeps the Activ of abutted cells 0.27 um
+                                                   apart where Act.b needs 0.21 um
+TAP pitch, most                 30          um     no rule, 10 um short of twice the latch-up distance
+latch-up distance               20          um     LU.a and LU.b
+==============================  ==========  =====  ==============================================================
 
-Before its LEF is written, every cell is held to these numbers by ``spl/lef.py``, which stops on a pin, rail or band edge off the template. Sign-off's ``drc`` and ``abutment`` checks passed on the three cells in every run of this issue.
+INV_RA_X1's pins run from y = 1.535 to 2.665 um, so each holds a Via2 on the three Metal3 tracks at y = 1.68, 2.10 and 2.52 um.
+
+Before its LEF is written, every cell is held to these numbers by ``spl/lef.py``, which stops on a pin, rail or band edge off the template. The unit tests hold every figure of the table to ``spl/template.py`` and every number that follows from a rule to that rule, whose value ``spl/rules.py`` takes from the kit's DRC deck or technology LEF. Sign-off's ``drc`` and ``abutment`` checks passed on the three cells in every run of this issue.
 
 2. Numbers set while drawing
 ============================

@@ -32,3 +32,19 @@ NW_D1  = 0.62
 NW_E1  = 0.62
 PSD_I1 = 0.40
 PSD_J1 = 0.40
+ACT_B  = 0.21     # Act.b, Activ space
+M1_A   = 0.16     # M1.a, Metal1 width
+M1_B   = 0.18     # M1.b, Metal1 space
+V2_A   = 0.19     # V2.a, Via2 size
+V2_C1  = 0.05     # V2.c1, Metal2 endcap enclosure of Via2
+LU_A   = 20.0     # LU.a, P+Activ in NWell to an NWell tie
+LU_B   = 20.0     # LU.b, N+Activ in PWell to a substrate tie
+
+# ------------------------------------------------------- technology LEF ---
+
+MANUFACTURING_GRID = 0.005    # MANUFACTURINGGRID
+METAL1_PITCH       = 0.42     # Metal1 PITCH
+METAL2_PITCH       = 0.48     # Metal2 PITCH
+METAL2_WIDTH       = 0.20     # Metal2 WIDTH
+METAL3_PITCH       = 0.42     # Metal3 PITCH
+METAL3_OFFSET      = 0.0      # Metal3 OFFSET
