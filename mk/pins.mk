@@ -33,7 +33,7 @@ check-pins-block: $(PINS_ODB) block/pins.tcl
 	@mkdir -p $(PINS_LOG)
 	@PINS_ODB=$(PINS_ODB) openroad -exit -no_init block/pins.tcl > $(PINS_LOG)/block.log 2>&1; \
 	status=$$?; \
-	grep -E '^(pins|[A-Za-z0-9_]+/[^ ]+ [^ ]+ )|Error' $(PINS_LOG)/block.log; \
+	grep -E '^(pins: |[A-Za-z0-9_]+ [^ ]+ no access point at )|Error' $(PINS_LOG)/block.log; \
 	if [ $$status -ne 0 ]; then echo "check-pins: openroad exit $$status, log $(PINS_LOG)/block.log"; exit 1; fi; \
 	grep -q '^pins: [0-9]* instance pins, 0 without access$$' $(PINS_LOG)/block.log \
 	    || { echo "check-pins: no clean count line in $(PINS_LOG)/block.log"; exit 1; }

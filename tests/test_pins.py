@@ -59,12 +59,20 @@ def with_pins(text, shapes):
     return text
 
 
-def with_obstructions(text, layers):
-    start, end = macro_span(text, "INV_RA_X1")
-    at = text.index("  OBS\n", start, end) + len("  OBS\n")
-    added = "".join(f"    LAYER {layer} ;\n" + "".join(f"      {rect(box)}\n" for box in boxes)
-                    for layer, boxes in layers.items())
-    return text[:at] + added + text[at:]
+def with_obstructions(text, blocked):
+    """The LEF text with the obstruction sets of the named pins added, {cell: [pin, ...]}."""
+    for cell, names in blocked.items():
+        start, end = macro_span(text, cell)
+        at = text.index("  OBS\n", start, end) + len("  OBS\n")
+        added = "".join(f"    LAYER {layer} ;\n" + "".join(f"      {rect(box)}\n" for box in boxes)
+                        for name in names for layer, boxes in SHAPES["blocked"][cell][name].items())
+        text = text[:at] + added + text[at:]
+    return text
+
+
+def blocked_lef(tmp_path, blocked):
+    name = "blocked_" + "_".join(f"{cell}_{''.join(names)}" for cell, names in blocked.items())
+    return lef_case(tmp_path, name, with_obstructions(committed(CELL_LEF), blocked))
 
 
 def lef_case(tmp_path, name, text=None):
@@ -296,15 +304,28 @@ def test_fault_patch_says_off_track(tmp_path, built_gds):
 
 WIDTH = template.width(10)
 
+PAIR      = [("u1", "INV_RA_X1"), ("u2", "INV_RA_X1")]
+PAIR_NETS = {"a": [("u1", "A")], "n": [("u1", "Y"), ("u2", "A")], "y": [("u2", "Y")]}
 
-def placed_case(folder, cell_lef, name="pair"):
-    """Two INV_RA_X1 in a row, u1.Y driving u2.A, written to an odb by OpenROAD."""
+# INV_RA_X1 u1 drives pin B of XOR2_X1 u2
+MIXED      = {"u1": "INV_RA_X1", "u2": "XOR2_X1"}
+MIXED_NETS = {"a": [("u1", "A")], "n": [("u1", "Y"), ("u2", "B")], "b": [("u2", "A")], "y": [("u2", "Y")]}
+
+
+def placed_case(folder, cell_lef, components=PAIR, nets=PAIR_NETS, name="pair"):
+    """Cells abutted in one row from x = WIDTH, in the order given, written to an odb by OpenROAD."""
+    sizes = {cell: float(size) for cell, size in re.findall(r"^MACRO (\S+)\n(?:  .*\n)*?  SIZE (\S+) BY",
+                                                             cell_lef.read_text(), re.M)}
     design = Design(name, (4 * WIDTH, 3 * template.HEIGHT))
     design.rows.append(("ROW_0", template.SITE_NAME, 0, template.HEIGHT, "N", 40))
-    design.components += [("u1", "INV_RA_X1", WIDTH, template.HEIGHT, "N"),
-                          ("u2", "INV_RA_X1", 2 * WIDTH, template.HEIGHT, "N")]
-    text = design.text().replace("END DESIGN\n", "NETS 3 ;\n  - a ( u1 A ) ;\n  - n ( u1 Y ) ( u2 A ) ;\n"
-                                                 "  - y ( u2 Y ) ;\nEND NETS\nEND DESIGN\n")
+    x = WIDTH
+    for inst, cell in components:
+        design.components.append((inst, cell, x, template.HEIGHT, "N"))
+        x += sizes[cell]
+    assert x <= 4 * WIDTH
+    listed = "".join(f"  - {net} " + " ".join(f"( {inst} {pin} )" for inst, pin in pins) + " ;\n"
+                     for net, pins in nets.items())
+    text = design.text().replace("END DESIGN\n", f"NETS {len(nets)} ;\n{listed}END NETS\nEND DESIGN\n")
     definition = folder / f"{name}.def"
     definition.write_text(text)
 
@@ -328,14 +349,18 @@ def placed_case(folder, cell_lef, name="pair"):
     return odb
 
 
-def run_block(folder, odb):
+def run_block(folder, odb, script=SCRIPT):
     assert shutil.which("openroad"), "openroad is not on PATH"
-    result = subprocess.run(["openroad", "-exit", "-no_init", str(SCRIPT)], cwd=folder,
+    result = subprocess.run(["openroad", "-exit", "-no_init", str(script)], cwd=folder,
                             env=dict(os.environ, PINS_ODB=str(odb)), capture_output=True, text=True)
     output = result.stdout + result.stderr
     lines = [line for line in output.splitlines() if line.startswith("pins: ")]
-    found = [line for line in output.splitlines() if re.match(r"^INV_RA_X1/\S+ \S+ ", line)]
+    found = [line for line in output.splitlines() if re.fullmatch(r"\S+ \S+ no access point at \S+", line)]
     return result.returncode, output, lines, found
+
+
+def stops(output):
+    return re.findall(r"^\[ERROR DRT-0073\] No access point for (.+)\.$", output, re.M)
 
 
 def test_block_pins_reached(tmp_path):
@@ -345,12 +370,50 @@ def test_block_pins_reached(tmp_path):
     assert found == []
 
 
+# pin_access names only the first instance of a class of like instances,
+# here u1, so u2 is listed from the class.
 def test_blocked_pin_fails(tmp_path):
-    lef = lef_case(tmp_path, "blocked", with_obstructions(committed(CELL_LEF), SHAPES["blocked"]))
+    lef = blocked_lef(tmp_path, {"INV_RA_X1": ["A"]})
     status, output, lines, found = run_block(tmp_path, placed_case(tmp_path, lef))
     assert status != 0, output
-    assert found == ["INV_RA_X1/u1 A no access point"]
-    assert lines == ["pins: 4 instance pins, 1 without access, pin_access stopped at the first"]
+    assert set(stops(output)) == {"u1/A (INV_RA_X1)"}, output
+    assert found == ["INV_RA_X1 A no access point at u1", "INV_RA_X1 A no access point at u2"]
+    assert lines == ["pins: 4 instance pins, 2 without access"]
+
+
+@pytest.mark.parametrize("first", ["INV_RA_X1", "XOR2_X1"])
+def test_blocked_pins_of_two_cells_fail(tmp_path, first):
+    lef = blocked_lef(tmp_path, {"INV_RA_X1": ["A"], "XOR2_X1": ["B"]})
+    components = sorted(MIXED.items(), key=lambda item: item[1] != first)
+    status, output, lines, found = run_block(tmp_path, placed_case(tmp_path, lef, components, MIXED_NETS, "mixed"))
+    assert status != 0, output
+    assert found == ["INV_RA_X1 A no access point at u1", "XOR2_X1 B no access point at u2"]
+    assert lines == ["pins: 5 instance pins, 2 without access"]
+    assert "2 instance pins without access" in output
+
+
+# pin_access stops at the first pin of an instance it cannot reach, so the
+# second blocked pin of XOR2_X1 is found on a later pass.
+def test_blocked_pins_of_one_cell_fail(tmp_path):
+    lef = blocked_lef(tmp_path, {"XOR2_X1": ["A", "B"]})
+    components = [("u1", "XOR2_X1"), ("u2", "INV_RA_X1")]
+    nets = {"a": [("u1", "A")], "b": [("u1", "B")], "n": [("u1", "Y"), ("u2", "A")], "y": [("u2", "Y")]}
+    status, output, lines, found = run_block(tmp_path, placed_case(tmp_path, lef, components, nets, "xor"))
+    assert status != 0, output
+    assert sorted(stops(output)) == ["u1/A (XOR2_X1)", "u1/B (XOR2_X1)"], output
+    assert found == ["XOR2_X1 A no access point at u1", "XOR2_X1 B no access point at u1"]
+    assert lines == ["pins: 5 instance pins, 2 without access"]
+
+
+def test_make_prints_misses(tmp_path):
+    lef = blocked_lef(tmp_path, {"INV_RA_X1": ["A"], "XOR2_X1": ["B"]})
+    odb = placed_case(tmp_path, lef, list(MIXED.items()), MIXED_NETS, "mixed")
+    made = subprocess.run(["make", "--no-print-directory", "check-pins-block", f"PINS_ODB={odb}",
+                           f"BUILD={tmp_path / 'build'}"], cwd=ROOT, capture_output=True, text=True)
+    assert made.returncode != 0, made.stdout + made.stderr
+    assert made.stdout.splitlines()[:3] == ["INV_RA_X1 A no access point at u1", "XOR2_X1 B no access point at u2",
+                                            "pins: 5 instance pins, 2 without access"], made.stdout
+    assert f"check-pins: openroad exit 1, log {tmp_path}/build/pins/block.log" in made.stdout
 
 
 # The router reaches a pin 0.005 um off its track through an off-grid via,
@@ -373,6 +436,73 @@ def test_routed_block_passes(tmp_path):
     assert status == 0, output
     assert len(lines) == 1 and re.fullmatch(r"pins: \d+ instance pins, 0 without access", lines[0]), output
     assert int(lines[0].split()[1]) > 0
+
+
+# ------------------------------------------------------ pin_access runs ---
+
+# pin_access is replaced by a stand-in that runs the real step on the first
+# call, which numbers the classes, and the given body on later calls.
+STAND_IN = """\
+rename pin_access real_pin_access
+set calls 0
+proc pin_access {args} {
+  incr ::calls
+  if {$::calls == 1} {
+    FIRST
+  } else {
+    LATER
+  }
+}
+source {SCRIPT}
+"""
+
+REAL = "return [real_pin_access {*}$args]"
+
+
+def stop(text):
+    return f'utl::error DRT 73 "{text}"'
+
+
+RUNS = {
+    "repeated stop":     (REAL, stop("No access point for u1/A (INV_RA_X1)."),
+                          "pin_access stopped at u1/A, and its class has no connected pin A"),
+    "supply pin":        (REAL, stop("No access point for u1/VDD (INV_RA_X1)."),
+                          "pin_access named u1/VDD, which is not a signal pin"),
+    "unparsed stop":     (REAL, stop("No access point for u1 A."),
+                          "pin_access: [ERROR DRT-0073] No access point for u1 A."),
+    "unknown instance":  (REAL, stop("No access point for u9/A (INV_RA_X1)."),
+                          "pin_access named u9/A (INV_RA_X1), not an instance of its classes"),
+    "other master":      (REAL, stop("No access point for u1/A (XOR2_X1)."),
+                          "pin_access named u1/A (XOR2_X1), not an instance of its classes"),
+    "unknown pin":       (REAL, stop("No access point for u1/B (INV_RA_X1)."),
+                          "pin_access named pin B, which u1 does not have"),
+    "unnamed stop":      (REAL, "error DRT-0073", "pin_access stopped without naming a pin: DRT-0073"),
+    "other error":       (REAL, 'utl::error DRT 1 "No access point for u1/A (INV_RA_X1)."', "pin_access: DRT-0001"),
+    "no count":          (REAL, "return", "pin_access logged 0 counts of pins without access"),
+    "regrouped":         (REAL, "real_pin_access {*}$args\n    [[ord::get_db_block] findInst u2] setPinAccessIdx 7",
+                          "pin_access grouped the instances of its last pass unlike those of the numbering pass"),
+    "numbering stopped": (stop("No access point for u1/A (INV_RA_X1)."), REAL,
+                          "pin_access without signal pins: DRT-0073"),
+}
+
+
+@pytest.mark.parametrize("name", RUNS)
+def test_unusable_pin_access_run_fails(tmp_path, name):
+    first, later, message = RUNS[name]
+    # A special supply net joins the VDD pins, so that a stop at a supply
+    # pin is told apart from a stop at an unconnected one.
+    nets = dict(PAIR_NETS, vdd=[("u1", "VDD"), ("u2", "VDD")])
+    odb = placed_case(tmp_path, CELL_LEF, PAIR, nets)
+    supply = tmp_path / "supply.tcl"
+    supply.write_text(f"read_db {{{odb}}}\nset net [[ord::get_db_block] findNet vdd]\n"
+                      f"$net setSigType POWER\n$net setSpecial\nwrite_db {{{odb}}}\n")
+    subprocess.run(["openroad", "-exit", "-no_init", str(supply)], cwd=tmp_path, check=True, capture_output=True)
+    script = tmp_path / "stand_in.tcl"
+    script.write_text(STAND_IN.replace("FIRST", first).replace("LATER", later).replace("SCRIPT", str(SCRIPT)))
+    status, output, lines, found = run_block(tmp_path, odb, script)
+    assert status != 0, output
+    assert f"pins.tcl: {message}" in output, output
+    assert lines == [] and found == []
 
 
 def test_missing_odb_fails(tmp_path):
