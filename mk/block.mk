@@ -16,6 +16,7 @@ BLOCK_TECH    ?= $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 BLOCK_LEFS    ?= $(BUILD)/lef/spl13hv_site.lef $(BUILD)/lef/spl13hv.lef
 BLOCK_MAP     ?= $(KIT_ROOT)/libs.tech/klayout/tech/sg13g2.map
 BLOCK_LIBERTY ?= $(BUILD)/lib/spl13hv_typ_3p30V_25C.lib
+BLOCK_UTILISATION ?= 0.70
 BLOCK_CELLS   := $(or $(CELLS),$(shell $(PYTHON) -c 'from spl.cells import CELLS; print(*CELLS)'))
 BLOCK_GDS     := $(BLOCK_CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -53,7 +54,7 @@ $(BLOCK_DIR)/$(BLOCK).odb $(BLOCK_DIR)/$(BLOCK).def &: $(BLOCK_SOURCE)/flow.tcl 
 	@start=$$(date +%s%N); \
 	DESIGN=$(BLOCK) OUTPUT_DIR=$(BLOCK_DIR) TECH_LEF=$(BLOCK_TECH) CELL_LEFS="$(BLOCK_LEFS)" \
 	VERILOG=$(BLOCK_DIR)/$(BLOCK).v TEMPLATE_TCL=$(BLOCK_DIR)/template.tcl \
-	LIBERTY=$(BLOCK_LIBERTY) NUM_CORES=$(NUM_CORES) \
+	LIBERTY=$(BLOCK_LIBERTY) NUM_CORES=$(NUM_CORES) UTILISATION=$(BLOCK_UTILISATION) \
 	    openroad -exit -no_init $(BLOCK_SOURCE)/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1; \
 	status=$$?; \
 	elapsed=$$(( ($$(date +%s%N) - start) / 1000000 )); \

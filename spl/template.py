@@ -46,7 +46,7 @@ ACTIV_SIDE    = 0.135            # device Activ to the cell side, TGO.a from the
 
 # ------------------------------------------------------------------ taps ---
 
-TAP_PITCH_MAX = 30.0    # TAP at least every 30 um in a row
+TAP_PITCH_MAX = 30.0    # TAP at most every 30 um in a row
 LATCHUP       = 20.0    # LU.a and LU.b, from each side of a TAP
 
 

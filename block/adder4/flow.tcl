@@ -16,13 +16,17 @@ proc need_file {path} {
   return $path
 }
 
-set design     [env_value DESIGN]
-set output     [env_value OUTPUT_DIR]
-set tech_lef   [need_file [env_value TECH_LEF]]
-set cell_lefs  [env_value CELL_LEFS]
-set netlist    [need_file [env_value VERILOG]]
-set template   [need_file [env_value TEMPLATE_TCL]]
-set threads    [env_value NUM_CORES]
+set design      [env_value DESIGN]
+set output      [env_value OUTPUT_DIR]
+set tech_lef    [need_file [env_value TECH_LEF]]
+set cell_lefs   [env_value CELL_LEFS]
+set netlist     [need_file [env_value VERILOG]]
+set template    [need_file [env_value TEMPLATE_TCL]]
+set threads     [env_value NUM_CORES]
+set utilisation [env_value UTILISATION]   ;# logic cells over the core, taps and fill excluded
+if {![string is double -strict $utilisation] || $utilisation <= 0 || $utilisation > 1} {
+  error "flow.tcl: UTILISATION $utilisation is not a fraction of the core"
+}
 
 source $template
 
@@ -33,13 +37,9 @@ source [file join $procs antenna.tcl]
 
 # ----------------------------------------------------------- block choices ---
 
-# FA_X1 (15.36 um) fits only the segments of about 24 um between the
-# staggered TAPs, so the core is kept loose and wider than high.
-set utilisation   0.30     ;# logic cells over the core, taps and fill excluded
 set min_rows      2
-set aspect        0.4      ;# core height over width
 set core_margin   3.0      ;# die edge to core, rounded up to sites and tracks
-set place_density 0.60
+set density_slack 0.05     ;# global placement density over the real utilisation
 set signal_layers Metal2-Metal5
 set m5_width      1.0
 set m5_spacing    1.0
@@ -85,12 +85,50 @@ foreach inst [$block getInsts] {
   set cell_area [expr {$cell_area + [um [$master getWidth]] * [um [$master getHeight]]}]
 }
 
+set pitch       [tap_column_pitch $tap_cell $fill_cells $tap_pitch_max]
+set pitch_sites [expr {int(round($pitch / $site_width))}]
+set tap_sites   [expr {int(round($tap_width / $site_width))}]
+
+# logic cell widths in sites
+set widths {}
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[$master getName] ne $tap_cell} {
+    lappend widths [expr {int(round([um [$master getWidth]] / $site_width))}]
+  }
+}
+
+# The core is a whole number of TAP pitches plus a TAP wide, so that every
+# gap holds the widest cell. Of the cores whose gaps can take every cell
+# at or above the target utilisation, the largest is chosen.
 set core_target [expr {$cell_area / $utilisation}]
-set rows        [expr {max($min_rows, int(round(sqrt($core_target * $aspect) / $row_height)))}]
-set sites       [expr {int(ceil($core_target / ($rows * $row_height) / $site_width))
-                       + 2 * int(round($tap_width / $site_width))}]
+set gap_sites   [expr {$pitch_sites - $tap_sites}]
+set best {}
+for {set columns 1} {$columns <= 1000} {incr columns} {
+  set width [expr {($columns * $pitch_sites + $tap_sites) * $site_width}]
+  set height_rows [expr {int(floor($core_target / ($width * $row_height) + 1e-9))}]
+  if {$height_rows < $min_rows} {
+    break
+  }
+  set area [expr {$width * $height_rows * $row_height}]
+  if {($best eq "" || $area > [lindex $best 2]) && [cells_fit_gaps $widths [expr {$columns * $height_rows}] $gap_sites]} {
+    set best [list $columns $height_rows $area]
+  }
+}
+if {$best eq ""} {
+  error [format "flow.tcl: no core of %d rows or more, whole TAP pitches wide, holds the %d cells at %.0f %% or more" \
+           $min_rows [llength $widths] [expr {100 * $utilisation}]]
+}
+lassign $best columns rows
+set sites       [expr {$columns * $pitch_sites + $tap_sites}]
 set core_width  [expr {$sites * $site_width}]
 set core_height [expr {$rows * $row_height}]
+
+set tap_area      [expr {$rows * ($columns + 1) * $tap_width * $row_height}]
+set core_area     [expr {$core_width * $core_height}]
+set used          [expr {$cell_area / $core_area}]
+set used_taps     [expr {($cell_area + $tap_area) / $core_area}]
+set place_density [expr {min(1.0, ceil(100 * ($used_taps + $density_slack)) / 100.0)}]
 
 # The core corner is put on whole sites and whole rows from the die origin,
 # where initialize_floorplan would snap it anyway, so that cell pins fall
@@ -108,6 +146,10 @@ proc microns {box} {
 
 puts [format "flow.tcl: cell area %.2f um2, %d rows of %d sites, die %s" \
         $cell_area $rows $sites [microns $die_box]]
+puts [format "flow.tcl: TAP column pitch %.2f um (%d sites), %d TAP columns" \
+        $pitch $pitch_sites [expr {$columns + 1}]]
+puts [format "flow.tcl: utilisation %.1f %%, with TAPs %.1f %%, placement density %.2f" \
+        [expr {100 * $used}] [expr {100 * $used_taps}] $place_density]
 initialize_floorplan -site $site_name -die_area [microns $die_box] -core_area [microns $core_box]
 
 # ------------------------------------------------------------------ tracks ---
@@ -121,17 +163,19 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 
 # -------------------------------------------------------------- tap cells ---
 
-place_taps $tap_cell $tap_pitch_max
+place_taps $tap_cell $pitch
 
 set tap_check [check_taps $tap_cell $tap_pitch_max]
-set tap_faults [dict get $tap_check faults]
+set gap_check [check_tap_gaps $tap_cell $fill_cells]
+set tap_faults [concat [dict get $tap_check faults] [dict get $gap_check faults]]
 foreach fault $tap_faults {
   puts "flow.tcl: $fault"
 }
 if {[llength $tap_faults] > 0} {
-  error "flow.tcl: [llength $tap_faults] tap faults, TAP at most every $tap_pitch_max um"
+  error "flow.tcl: [llength $tap_faults] tap faults, TAP at most every $tap_pitch_max um and gaps that hold every cell"
 }
-puts [format "flow.tcl: widest tap pitch %.2f um" [dict get $tap_check widest]]
+puts [format "flow.tcl: widest tap pitch %.2f um, narrowest gap %d sites" \
+        [dict get $tap_check widest] [dict get $gap_check narrowest]]
 
 # ------------------------------------------------------------ power grid ---
 

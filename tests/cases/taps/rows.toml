@@ -40,3 +40,26 @@ rows  = [[0, 62, 102, 142], [0, 50, 100, 142]]
 [wide_last]
 sites = 146
 rows  = [[0, 50, 100, 142], [0, 40, 80, 142]]
+
+# Gap cases: the TAP column pitch is 36 sites, a TAP and FA_X1 (32 sites).
+# Row edges and TAP edges bound each gap.
+
+[gap_short]
+sites = 76
+rows  = [[0, 35, 72], [0, 36, 72]]
+
+[gap_exact]
+sites = 76
+rows  = [[0, 36, 72], [0, 36, 72]]
+
+[gap_narrow_first]
+sites = 78
+rows  = [[0, 36, 74], [0, 36, 74]]
+
+[gap_narrow_last]
+sites = 78
+rows  = [[0, 38, 74], [0, 38, 74]]
+
+[gap_edge]
+sites = 81
+rows  = [[5, 41, 77], [0, 36, 77]]
