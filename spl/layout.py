@@ -144,6 +144,13 @@ class CellLayout:
 
     def cut(self, layer, x1, y1, x2, y2):
         """Remove PCell shapes of `layer` inside a box after flattening."""
+        if layer not in self.layer or layer.endswith(".text"):
+            raise ValueError(f"{self.name}: no cut on layer {layer}")
+        for value in (x1, y1, x2, y2):
+            if not T.on_grid(value, T.GRID):
+                raise ValueError(f"{self.name}: cut on {layer} at {value} is off the {T.GRID} um grid")
+        if abs(x2 - x1) < T.GRID or abs(y2 - y1) < T.GRID:
+            raise ValueError(f"{self.name}: cut on {layer} has no area")
         self.cuts.append((layer, box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
 
     def poly_contact(self, x, y, horizontal=False):

@@ -143,9 +143,9 @@ def test_corner_order_gives_the_same_cut(order):
 # ---------------------------------------------------------------- garbled ---
 
 def test_unknown_layer_fails():
-    # The name is looked up only when the cell is finished.
-    with pytest.raises(KeyError, match="Metal9"):
-        finished([("Cont", square(1.10, 1.10))], [("Metal9", BOX)])
+    cell = L.CellLayout("CUT", 4)
+    with pytest.raises(ValueError, match="no cut on layer Metal9"):
+        cell.cut("Metal9", *BOX)
 
 
 @pytest.mark.parametrize("value, error", [("1.0", TypeError), (None, TypeError),
@@ -157,30 +157,31 @@ def test_garbled_coordinate_fails(value, error):
         cell.cut("Cont", 1.00, value, 1.50, 1.60)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="cut() takes a box without area and removes nothing, without an error")
 def test_box_without_area_is_refused():
     cell = L.CellLayout("CUT", 4)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="has no area"):
         cell.cut("Cont", 1.20, 1.00, 1.20, 1.60)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="cut() rounds to the 0.001 um database unit and does not check the 0.005 um "
-                          "grid, so a PCell shape it clips is left with an off-grid edge")
+def test_box_one_grid_step_wide_is_taken():
+    cell = L.CellLayout("CUT", 4)
+    cell.cut("Cont", 1.20, 1.00, 1.205, 1.60)
+    assert len(cell.cuts) == 1
+
+
+# The cut would leave a clipped PCell shape with an edge off the 0.005 um grid.
 def test_box_off_the_grid_is_refused():
     cell = L.CellLayout("CUT", 4)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="off the 0.005 um grid"):
         cell.cut("Cont", 1.002, 1.00, 1.50, 1.60)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="finish() sets a cut layer's own shapes aside as a Region, which holds no "
-                          "texts, so a cut on Metal2.text deletes every pin label of the recipe")
-def test_cut_on_a_text_layer_keeps_labels_outside():
-    cell = finished([("Cont", square(1.10, 1.10))], [("Metal2.text", (0.00, 0.00, 0.10, 0.10))], pins=[("A", 1)])
-    labels = [shape.text_string for shape in cell.cell.shapes(cell.layer["Metal2.text"]).each() if shape.is_text()]
-    assert labels == ["A"]
+# finish() sets a cut layer's own shapes aside as a Region, which holds no
+# texts, so a cut on a text layer would delete every pin label.
+def test_cut_on_a_text_layer_is_refused():
+    cell = L.CellLayout("CUT", 4)
+    with pytest.raises(ValueError, match="no cut on layer Metal2.text"):
+        cell.cut("Metal2.text", 0.00, 0.00, 0.10, 0.10)
 
 
 def test_labels_are_kept_without_a_text_cut():
