@@ -106,13 +106,17 @@ views: lef liberty verilog
 STEP   := tools/step.sh
 CHECKS := check-rules check-pins lvs-klayout check-block
 
+# One pytest worker a core. Tests that share a module fixture stay on one
+# worker, and tests/conftest.py sets the order in which the rest go out.
+UNIT   = $(PYTHON) -m pytest -q -n $(NUM_CORES) --dist loadgroup tests
+
 test: $(PREREQ)
 	@status=0; \
 	$(STEP) cells  $(MAKE) --no-print-directory cells                     || status=1; \
 	$(STEP) liberty $(MAKE) --no-print-directory liberty verilog power-bench study-benches || status=1; \
 	$(STEP) block  $(MAKE) --no-print-directory block                     || status=1; \
 	$(STEP) checks $(MAKE) --no-print-directory $(CHECKS)                 || status=1; \
-	$(STEP) unit   $(PYTHON) -m pytest -q tests                           || status=1; \
+	$(STEP) unit   $(UNIT)                                                || status=1; \
 	$(STEP) signoff signoff run $(CONFIG)                                 || status=1; \
 	$(STEP) study  $(MAKE) --no-print-directory study                     || status=1; \
 	exit $$status
@@ -120,7 +124,7 @@ test: $(PREREQ)
 checks: $(CHECKS)
 
 unit: all
-	$(PYTHON) -m pytest -q tests
+	$(UNIT)
 
 signoff: all
 	signoff run $(CONFIG)

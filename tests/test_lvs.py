@@ -29,9 +29,8 @@ SCHEMATIC = Path("cells") / CELL / f"{CELL}.sch"
 # ---------------------------------------------------------------- helpers ---
 
 @pytest.fixture(scope="module")
-def built():
-    make = subprocess.run(["make", "--no-print-directory", *NEEDED], cwd=ROOT,
-                          capture_output=True, text=True)
+def built(root_make):
+    make = root_make("--no-print-directory", *NEEDED)
     if make.returncode != 0:
         pytest.fail(f"make {' '.join(NEEDED)} failed:\n{make.stdout[-2000:]}{make.stderr[-2000:]}")
     return BUILD

@@ -258,8 +258,8 @@ def test_unreadable_tech_lef_fails(tmp_path, capsys, name):
 # ----------------------------------------------------------------- fault ---
 
 @pytest.fixture(scope="module")
-def built_gds():
-    subprocess.run(["make", "-s", "gds"], cwd=ROOT, check=True, capture_output=True)
+def built_gds(root_make):
+    root_make("-s", "gds", check=True)
 
 
 def test_fault_patch_says_off_track(tmp_path, built_gds):
@@ -427,10 +427,10 @@ def test_router_reaches_pin_off_track(tmp_path, capsys):
     assert status == 1 and "INV_RA_X1 A off track" in out
 
 
-def test_routed_block_passes(tmp_path):
+def test_routed_block_passes(tmp_path, root_make):
     odb = ROOT / "build" / "adder4" / "adder4.odb"
     # The whole block target, because remaking the database alone deletes the block GDS.
-    made = subprocess.run(["make", "-s", "block"], cwd=ROOT, capture_output=True, text=True)
+    made = root_make("-s", "block")
     assert made.returncode == 0, made.stdout + made.stderr
     status, output, lines, found = run_block(tmp_path, odb)
     assert status == 0, output
