@@ -532,7 +532,7 @@ mended or is listed.
    * - 4
      - ``pin_access`` stops with an error at the first unreachable pin, so
        the block part lists one miss where there may be several.
-     - none
+     - Repaired in the third review (section 10, finding 3).
      - ``test_blocked_pin_fails``.
 
 6.3 CI budget
@@ -745,8 +745,9 @@ The findings below were made while building step 3.
      - FA_X1 (15.36 um) fits only the segments between staggered TAPs that
        are about 24 um long. With the block's core at 40 % utilisation and
        square, detailed placement failed on one FA_X1.
-     - The core is 30 % utilised and 0.4 times as high as it is wide
-       (5 rows of 52.8 um), so rows are wider than one tap pitch.
+     - The core was made 30 % utilised and 0.4 times as high as it is
+       wide (5 rows of 52.8 um), so rows were wider than one tap pitch. The
+       third review replaced this by TAP columns (section 10, finding 1).
      - ``make block``. The wider rows also let the flow's own check catch
        the 60 um tap distance, so its pending row was removed.
    * - 3

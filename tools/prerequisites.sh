@@ -15,7 +15,7 @@ python=${1:-${PYTHON_EXE:-python3}}
 # ------------------------------------------------------------------- tools ---
 # The EDA tools and the kit come with the machine image; apt has none of them.
 
-for tool in xschem klayout ngspice openroad sta yosys iverilog signoff; do
+for tool in xschem klayout ngspice openroad sta yosys iverilog tclsh signoff; do
     command -v "$tool" > /dev/null || { echo "prerequisites: $tool is not on PATH" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "prerequisites: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }

@@ -35,9 +35,9 @@ The project needs a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/
 |---|---|
 | `make` | builds every view (netlists, GDS, LEF, extracted netlists, Liberty, Verilog) and the routed block `adder4` from source, in `build/` |
 | `make cells` | builds the cell netlists, GDS, LEF and extracted netlists only |
-| `make unit` | builds every view and runs the unit tests, several of which simulate or read the built views |
+| `make unit` | builds every view and runs the unit tests, several of which simulate or read the built views, on one pytest worker a core (pytest-xdist); each worker has its own temporary folder, and tests that run make in the tree take turns on a lock |
 | `make check-rules` | holds every device of every schematic netlist to the rule table `spl/rules.py` (model, length, width step and range, pass device width, keeper size) |
-| `make check-pins` | counts the on-grid Via2 access points of every signal pin in the cell LEF (at least two a pin) and runs OpenROAD's `pin_access` on the routed block; prints every miss as `CELL PIN reason` |
+| `make check-pins` | counts the on-grid Via2 access points of every signal pin in the cell LEF (at least two a pin) and runs OpenROAD's `pin_access` on the routed block, again after each pin it stops at, until it reaches every remaining pin; prints every miss as `CELL PIN reason` and the count |
 | `make lvs-klayout` | runs the kit's KLayout LVS deck on every cell and on the merged block against their xschem netlists, and reads the comparison from each lvsdb, because the kit's runner exits 0 on a mismatch |
 | `make check-block` | simulates the routed netlist of the block `adder4` (a 4-bit ripple adder of FA_X1 with an overflow flag V and a borrow flag, and the reference adder of CMOS_FA_X1 with its overflow flag VC, on the same operands) with the cells' Verilog models over all 512 vectors, and four vectors in ngspice on the netlists that `signoff extract` writes, at the typical corner |
 | `make test` | runs everything CI runs: the build, the four checks above, the unit tests, `signoff run signoff/spl13hv.toml` and `make study` |
