@@ -1110,3 +1110,160 @@ spread over both cores, about 320 s of its 1836 s wall time, 17 %.
 The study stays inside the budget of section 12 of the plan; its random
 parts were cut by count (40 cycles for the sweep, 20 for the chains, 50 for
 the adders, against the paper's 200), and no point was dropped.
+
+10. Third review: block and own checks
+======================================
+
+10.1 Findings
+-------------
+
+The third review of *Design review of the first plan* (section 5, findings
+8 to 10 and 17) measured steps 2 to 4 on a clean clone and probed the block
+and the own checks. Each repair below names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 34 30
+
+   * - No.
+     - Failing case
+     - Change
+     - Covered by
+   * - 1
+     - adder4 at 45 % core utilisation or more. ``tapcell`` staggered the
+       TAPs, so middle rows had gaps of 48 sites and the first and last rows
+       gaps of 20 sites, which hold no FA_X1 (32 sites), CMOS_FA_X1 (28) or
+       CMOS_XOR2_X1 (21). Detailed placement failed (DPL-0034), and the
+       block had been kept at 30 %.
+     - ``block/taps.tcl`` places TAPs in aligned columns, one at each row
+       end and one every TAP plus the widest logic cell of the LEF (36
+       sites, 17.28 um), refuses a pitch over 30 um, and checks that every
+       gap of the placed rows holds the widest cell. The flow makes the core
+       a whole number of pitches plus a TAP wide, and of the cores at or
+       above the target utilisation (``BLOCK_UTILISATION``, 0.70) it takes
+       the largest whose gaps take every cell in a first fit, widest first.
+       ``place_density`` is the utilisation with TAPs plus 0.05. The TAP
+       fault patch now sets the column pitch to 60 um.
+     - ``make block`` in CI (section 10.2). ``tests/test_taps.py``: a gap one
+       site short of FA_X1 named with its row and place, a gap of exactly
+       32 sites, the narrowest gap in both orders, a short gap at a row
+       edge, the pitch read from the LEF, a cell that makes the pitch
+       29.76 um (passes) and 30.24 um (fails), a LEF without logic cells,
+       the first fit of the adder4 cells into ten and nine gaps, a gap one
+       site short, both orders and a garbled width, and the built block's
+       rows and utilisation. The ``faults`` check of ``signoff run``:
+       ``tap_distance_60.patch`` makes ``make block`` say "over 30 um".
+   * - 2
+     - The Metal1 rail narrowed from 0.44 to 0.36 um in ``spl/template.py``.
+       The layout, the LEF and the block read the same number, so every view
+       agreed and the whole of ``make test`` passed.
+     - The table of section 1 of doc/template.rst holds every template
+       number with the rule or reason that sets it. The kit's rule values
+       that the derived numbers use (M1.a, M1.b, Act.b, V2.a, V2.c1, LU.a,
+       LU.b and the technology LEF's grid, pitches and Metal2 width) are in
+       ``spl/rules.py``.
+     - ``tests/test_template.py``: every table row against
+       ``spl/template.py``, 32 relations of derived numbers to their rules,
+       the rule values against the kit's DRC deck and technology LEF, each
+       bound at its limit and one grid step past it. Patched copies with
+       ``RAIL = 0.36`` and with ``NMOS_BOTTOM`` one grid step off fail by
+       name, as do a garbled row and a missing table.
+   * - 3
+     - A block with pins that no access point reaches. ``pin_access`` stops
+       at the first (DRT-0073) and names only the first instance of a class
+       of like instances, so the check listed one miss. A second blocked
+       pin of the same instance, and the same pin of another instance of the
+       class, went unlisted.
+     - ``block/pins.tcl`` numbers the classes in a pass without signal pins,
+       then reruns ``pin_access`` after disconnecting, in memory, the
+       stopped pin of every instance of its class, at most once a signal
+       pin plus one. Every miss is printed as ``CELL PIN reason`` with the
+       count, and a stop that names no pin, an unknown pin, a class that
+       changes or a run out of passes fails the check.
+     - ``tests/test_pins.py``: INV_RA_X1 A and XOR2_X1 B blocked, in both
+       placement orders (two lines, the count, a failing exit), two blocked
+       pins of one XOR2_X1, a class of two INV_RA_X1, the lines through
+       ``make check-pins-block``, and eleven unusable ``pin_access`` runs.
+   * - 4
+     - A built tree copied to another folder. The LVS netlist test compared
+       the ``sch_path`` comment, which holds the absolute path of the tree.
+     - The comparison drops only the part of the path above the tree, and
+       still compares ``cells/INV_RA_X1/INV_RA_X1.sch`` and every other
+       line exactly.
+     - ``tests/test_lvs.py``: ``test_netlist_comparison_holds_in_a_copied_tree``
+       builds in one folder, copies the tree with ``cp -a`` and runs the
+       test in the copy; seven cases of paths that must be kept. The whole
+       unit suite was run once in a ``cp -a`` copy of a built clone (426
+       tests), and this test was the only one that failed there.
+   * - 5
+     - The layout builder's ``cut`` had no test. Its new tests found that it
+       took a box without area, a box off the 0.005 um grid (which leaves a
+       clipped PCell shape off the grid) and a cut on a text layer (which
+       deletes every pin label), each without an error, and an unknown layer
+       only when the cell was finished.
+     - ``cut`` refuses all four when it is called.
+     - ``tests/test_layout.py``: shapes inside, touching, one grid step
+       past and one step over each edge, other layers and the recipe's own
+       shapes untouched, the four corner orders, a kit NMOS that loses just
+       the cut contact, a box one grid step wide, and the four refusals and
+       four garbled coordinates.
+   * - 6
+     - The unit step ran 277 s serially on 8 cores, and sign-off's ``spec``
+       314 s on the serial power deck of 15 instances.
+     - The unit tests run on one pytest worker a core (pytest-xdist), each
+       worker with a temporary folder of its own. Tests that run make in the
+       tree take turns on a lock, and tests that share a module fixture stay
+       on one worker. ``signoff help`` does not say that sign-off runs
+       benches side by side, so the power deck is kept whole.
+     - The CI runs of section 10.3.
+
+10.2 Block utilisation
+----------------------
+
+The block flow was run at commit 3ea3671 with the target utilisation set by
+``make block BLOCK_UTILISATION=U BLOCK_DIR=build/sweep/uU NUM_CORES=1``, and
+``block/pins.tcl`` was run on each database. Utilisation is the logic cells
+over the core, and the figure with TAPs adds the TAP area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 12 12 12 36
+
+   * - Target
+     - Core
+     - Utilisation
+     - With TAPs
+     - Density
+     - Result
+   * - 0.70
+     - 10 rows of 40 sites
+     - 71.3 %
+     - 91.3 %
+     - 0.97
+     - routed, 0 router violations, 0 antenna violations, 48 pins, 0
+       without access
+   * - 0.75
+     - 5 rows of 76 sites
+     - 75.0 %
+     - 90.8 %
+     - 0.96
+     - routed, 0, 0, 0 without access
+   * - 0.77
+     - 2 rows of 184 sites
+     - 77.4 %
+     - 90.5 %
+     - 0.96
+     - routed, 0, 0, 0 without access
+   * - 0.78
+     -
+     -
+     -
+     -
+     - no core of two rows or more, whole pitches wide, takes the 11 cells
+
+The highest utilisation that routes clean is therefore 77.4 %. Above it the
+cells of adder4 no longer pack into whole gaps: nine gaps of 32 sites cannot
+take four FA_X1, four CMOS_FA_X1 and the 45 sites of CMOS_XOR2_X1, XOR2_X1
+and INV_RA_X1. The first fit is a necessary test only, so a core it accepts
+can still fail detailed placement, which then stops the flow. CI builds the
+block at the target of 0.70, which gives the first row of the table.
