@@ -1267,3 +1267,133 @@ take four FA_X1, four CMOS_FA_X1 and the 45 sites of CMOS_XOR2_X1, XOR2_X1
 and INV_RA_X1. The first fit is a necessary test only, so a core it accepts
 can still fail detailed placement, which then stops the flow. CI builds the
 block at the target of 0.70, which gives the first row of the table.
+
+10.3 Weaknesses left open
+-------------------------
+
+The repairs left the weaknesses below, each found while they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 56 40
+
+   * - No.
+     - Weakness
+     - Where it stands
+   * - 1
+     - ``pin_access`` reaches a pin 0.005 um off its track with an off-grid
+       via, so only the LEF part of ``make check-pins`` sees that fault.
+     - ``test_router_reaches_pin_off_track`` records it (section 6.2,
+       finding 3).
+   * - 2
+     - ``block/pins.tcl`` puts a stop down to every instance of its class by
+       OpenROAD's pin access index, which is no documented interface. A
+       change of grouping between the numbering pass and the last pass
+       fails the check. The pass bound cannot be reached, because each stop
+       removes at least one pin and a repeated stop fails first, so it has
+       no case just past it. The clearing of stale access points has no
+       case of its own.
+     - Not covered by a test.
+   * - 3
+     - The first fit of the block flow is a necessary test only. A core it
+       accepts can still fail detailed placement, which stops the flow.
+     - ``make block`` fails where that happens.
+   * - 4
+     - At the target of 0.70 the largest core is one pitch wide and ten rows
+       high (19.2 by 42 um), and the Metal4 straps run over the two end
+       columns only.
+     - The block routes clean; no other shape was tried in CI.
+   * - 5
+     - The make lock of the unit tests keeps two make runs apart, but not a
+       test that reads ``build/`` while another worker's make rewrites it.
+       A bare ``pytest -n`` on a stale tree is unsafe; ``make test`` and
+       ``make unit`` build everything first. The test grouping reads
+       pytest's private fixture table.
+     - Not covered by a test.
+   * - 6
+     - Built files hold absolute paths (``build/adder4/adder4.spice`` and
+       sign-off's extraction scripts). No test compares them.
+     - None.
+   * - 7
+     - No rule sets the rail width (0.44 um, as the kit's ``sg13g2_stdcell``),
+       the 30 um TAP pitch or the VDDL pin span, and NWell reaches 0.09 um
+       past what NW.c1 needs. ``tests/test_template.py`` holds these to the
+       table and as bounds only.
+     - doc/template.rst, section 1.
+
+10.4 CI time
+------------
+
+``.ci/run`` was run on clean clones with an empty HOME, at commit b0186c1 on
+the machine's 8 cores and at commit 8fb5e43 (the same code, with this
+section's first part) under ``taskset -c 0,1``. The unit step holds 542
+tests against 426 before the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 10 10 10 10
+
+   * - Step
+     - Runs
+     - 8 cores, wall (s)
+     - 8 cores, CPU (s)
+     - 2 cores, wall (s)
+     - 2 cores, CPU (s)
+   * - cells
+     - 7 xschem netlists, 7 KLayout layouts, LEF, 7 ``signoff extract``
+     - 47.0
+     - 53.3
+     - 48.2
+     - 48.3
+   * - liberty
+     - characterisation at 2 corners, Liberty, Verilog, power and study
+       benches
+     - 314.4
+     - 1963.3
+     - 828.6
+     - 1635.7
+   * - block
+     - xschem, one OpenROAD flow at 71.3 %, one KLayout GDS merge
+     - 11.7
+     - 26.9
+     - 11.3
+     - 18.7
+   * - checks
+     - ``make check-rules check-pins lvs-klayout check-block``
+     - 62.6
+     - 122.7
+     - 67.4
+     - 94.2
+   * - unit
+     - ``pytest -n`` with one worker a core, 542 tests
+     - 107.5
+     - 572.8
+     - 269.3
+     - 525.1
+   * - signoff
+     - ``signoff run signoff/spl13hv.toml``, whole, with four faults
+     - 414.4
+     - 1177.9
+     - 652.8
+     - 1110.2
+   * - study
+     - ``make study``
+     - 3.6
+     - 4.5
+     - 4.9
+     - 4.8
+   * - total
+     - ``.ci/run``
+     - 964
+     - 3926
+     - 1886
+     - 3440
+
+The 2-core run took 31.4 minutes and 57.3 core-minutes, against 30.6 minutes
+and 50.6 core-minutes at commit 0c2e040 (section 9.3). The unit step fell
+from 352 to 269 s of wall time on 2 cores with 116 more tests, and from
+about 277 s serially (the third review's figure) to 108 s on 8 cores. The
+8-core run spends more CPU than the 2-core one on the same work, in
+characterisation and in the unit step, where eight workers share the
+machine. The power deck stays one serial deck of 15 instances, and
+sign-off's ``spec`` took 344 s on 8 cores and 588 s on 2.
