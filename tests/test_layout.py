@@ -142,12 +142,6 @@ def test_corner_order_gives_the_same_cut(order):
 
 # ---------------------------------------------------------------- garbled ---
 
-def test_unknown_layer_fails():
-    cell = L.CellLayout("CUT", 4)
-    with pytest.raises(ValueError, match="no cut on layer Metal9"):
-        cell.cut("Metal9", *BOX)
-
-
 @pytest.mark.parametrize("value, error", [("1.0", TypeError), (None, TypeError),
                                           (float("nan"), ValueError), (float("inf"), OverflowError)],
                          ids=["text", "none", "nan", "infinite"])
@@ -157,31 +151,30 @@ def test_garbled_coordinate_fails(value, error):
         cell.cut("Cont", 1.00, value, 1.50, 1.60)
 
 
-def test_box_without_area_is_refused():
+# An off-grid box would leave a clipped PCell shape with an off-grid edge, and
+# finish() sets a cut layer's own shapes aside as a Region, which holds no
+# texts, so a cut on a text layer would delete every pin label.
+REFUSED = {
+    "unknown layer": (("Metal9", *BOX),                         "no cut on layer Metal9"),
+    "text layer":    (("Metal2.text", 0.00, 0.00, 0.10, 0.10),  "no cut on layer Metal2.text"),
+    "no area":       (("Cont", 1.20, 1.00, 1.20, 1.60),         "has no area"),
+    "off the grid":  (("Cont", 1.002, 1.00, 1.50, 1.60),        "off the 0.005 um grid"),
+}
+
+
+@pytest.mark.parametrize("name", REFUSED)
+def test_bad_cut_is_refused(name):
+    arguments, message = REFUSED[name]
     cell = L.CellLayout("CUT", 4)
-    with pytest.raises(ValueError, match="has no area"):
-        cell.cut("Cont", 1.20, 1.00, 1.20, 1.60)
+    with pytest.raises(ValueError, match=message):
+        cell.cut(*arguments)
+    assert cell.cuts == []
 
 
 def test_box_one_grid_step_wide_is_taken():
     cell = L.CellLayout("CUT", 4)
     cell.cut("Cont", 1.20, 1.00, 1.205, 1.60)
     assert len(cell.cuts) == 1
-
-
-# The cut would leave a clipped PCell shape with an edge off the 0.005 um grid.
-def test_box_off_the_grid_is_refused():
-    cell = L.CellLayout("CUT", 4)
-    with pytest.raises(ValueError, match="off the 0.005 um grid"):
-        cell.cut("Cont", 1.002, 1.00, 1.50, 1.60)
-
-
-# finish() sets a cut layer's own shapes aside as a Region, which holds no
-# texts, so a cut on a text layer would delete every pin label.
-def test_cut_on_a_text_layer_is_refused():
-    cell = L.CellLayout("CUT", 4)
-    with pytest.raises(ValueError, match="no cut on layer Metal2.text"):
-        cell.cut("Metal2.text", 0.00, 0.00, 0.10, 0.10)
 
 
 def test_labels_are_kept_without_a_text_cut():
