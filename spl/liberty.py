@@ -134,7 +134,8 @@ def write_library(results, corner):
     out.attribute("default_input_pin_cap", "0")
     out.attribute("default_output_pin_cap", "0")
     out.attribute("default_fanout_load", "1")
-    out.attribute("default_max_transition", _number(results["slews"][-1]))
+    # Past the last slew row the tables would be extrapolated
+    out.attribute("default_max_transition", _number(_max_transition(results)))
     out.line()
 
     # templates
@@ -230,7 +231,8 @@ def _write_logic(out, cell, data, results):
         out.attribute("function", f'"{function}"')
         out.attribute("related_power_pin", power)
         out.attribute("related_ground_pin", ground)
-        out.attribute("max_capacitance", _number(results["loads"][-1]))
+        out.attribute("max_capacitance", _number(
+            max_capacitance(arcs, results["loads"], _max_transition(results), f"{cell.name}/{pin}")))
         for arc in arcs:
             out.open("timing ()")
             out.attribute("related_pin", f'"{arc["input"]}"')
@@ -262,6 +264,47 @@ def _positive(value, where):
     if not number or not math.isfinite(value) or value <= 0:
         raise LibertyError(f"{where} is {value!r}, not a positive number")
     return value
+
+
+def _max_transition(results):
+    return float(_number(_positive(results["slews"][-1], "last slew index")))
+
+
+def max_capacitance(arcs, loads, limit, where):
+    """Load at which the slowest transition of `arcs` on the last slew row
+    reaches `limit`, or the last load where it stays below.
+
+    Values are read as written, and each column takes the largest rise or
+    fall transition of any arc. The crossing is interpolated linearly
+    between two loads, as OpenSTA reads the table.
+    """
+    if not arcs:
+        raise LibertyError(f"{where}: no timing arc for max_capacitance")
+    slowest = [0.0] * len(loads)
+    for arc in arcs:
+        for table in ("rise_transition", "fall_transition"):
+            name = f"{where} from {arc.get('input')}, {table}"
+            rows = arc.get(table)
+            if not isinstance(rows, list) or not rows or not isinstance(rows[-1], list):
+                raise LibertyError(f"{name} has no last slew row")
+            if len(rows[-1]) != len(loads):
+                raise LibertyError(f"{name} holds {len(rows[-1])} loads on its last row, not {len(loads)}")
+            for column, value in enumerate(rows[-1]):
+                written = float(_number(_positive(value, f"{name} at load {column}")))
+                slowest[column] = max(slowest[column], written)
+
+    for column, value in enumerate(slowest):
+        if value < limit:
+            continue
+        if column == 0:
+            if value > limit:
+                raise LibertyError(f"{where}: transition {value:g} ns at the first load {loads[0]:g} fF "
+                                   f"is over max_transition {limit:g} ns")
+            return loads[0]
+        low, high = slowest[column - 1], value
+        share = (limit - low) / (high - low)
+        return loads[column - 1] + share * (loads[column] - loads[column - 1])
+    return loads[-1]
 
 
 def _checked_table(values, where, earliest=None):

@@ -19,6 +19,13 @@ from spl.cells import CELLS, LOGIC
 TABLES = liberty.TABLES + liberty.POWERS
 
 
+def synthetic_value(kind, row, column, index, number, limit):
+    # transitions cross max_transition between loads 2 and 3 on the last row
+    if kind.endswith("_transition"):
+        return round(limit * (0.4 + column / 4 + row / 100 + index / 1000 + number / 10000), 6)
+    return round(0.1 + row + column / 10 + index / 1000 + number / 100, 6)
+
+
 def synthetic_results(corner):
     """Results with a distinct value at every table point, no simulation."""
     slews = list(ch.SLEWS_NS)
@@ -28,7 +35,7 @@ def synthetic_results(corner):
         cell = CELLS[name]
         arcs = []
         for number, arc in enumerate(plan_arcs(cell)):
-            tables = {kind: [[round(0.1 + row + column / 10 + index / 1000 + number / 100, 6)
+            tables = {kind: [[synthetic_value(kind, row, column, index, number, slews[-1])
                               for column in range(len(loads))] for row in range(len(slews))]
                       for index, kind in enumerate(TABLES)}
             arcs.append({"output": arc.output, "input": arc.input, "when": arc.when,
@@ -201,6 +208,65 @@ def test_main_refuses_missing_or_garbled_results(tmp_path, text):
         (tmp_path / corner["name"] / "results.json").write_text(text)
     with pytest.raises(SystemExit, match="results.json"):
         liberty.main(["--corner", corner["name"], "--char", str(tmp_path), "--out", str(tmp_path / "out.lib")])
+
+
+# -------------------------------------------------------- max_capacitance ---
+
+def crossing_transition(library, pin, load):
+    """Largest transition of the pin's arcs on the last slew row at `load`, as OpenSTA interpolates."""
+    largest = 0.0
+    for timing in pin.find("timing"):
+        for kind in ("rise_transition", "fall_transition"):
+            table = timing.one(kind)
+            loads = liberty.table_index(library, table, "index_2")
+            row = liberty.table_values(table)[-1]
+            column = next(column for column in range(1, len(loads)) if load <= loads[column])
+            share = (load - loads[column - 1]) / (loads[column] - loads[column - 1])
+            largest = max(largest, row[column - 1] + share * (row[column] - row[column - 1]))
+    return largest
+
+
+def test_max_capacitance_meets_max_transition(written):
+    _, results, path = written
+    library = liberty.read_liberty(path.read_text())
+    limit = float(library.attributes["default_max_transition"])
+    assert limit == results["slews"][-1]
+    loads = results["loads"]
+    for name in LOGIC:
+        for pin in CELLS[name].outputs:
+            found = library.one("cell", name).one("pin", pin)
+            load = float(found.attributes["max_capacitance"])
+            assert loads[2] < load < loads[3], f"{name}/{pin}"
+            assert crossing_transition(library, found, load) == pytest.approx(limit, rel=1e-5), f"{name}/{pin}"
+
+
+def test_transition_below_the_limit_gives_the_last_load():
+    corner = typical_corner()
+    results = synthetic_results(corner)
+    for arc in inverter(results)["arcs"]:
+        for table in ("rise_transition", "fall_transition"):
+            arc[table][-1] = [value / 2 for value in arc[table][-1]]
+    library = liberty.read_liberty(liberty.write_library(results, corner))
+    pin = library.one("cell", "INV_RA_X1").one("pin", "Y")
+    assert float(pin.attributes["max_capacitance"]) == results["loads"][-1]
+
+
+@pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
+def test_transition_over_the_limit_at_the_first_load_fails(table):
+    corner = typical_corner()
+    results = synthetic_results(corner)
+    inverter(results)["arcs"][0][table][-1][0] = results["slews"][-1] * 1.001
+    with pytest.raises(liberty.LibertyError, match="INV_RA_X1/Y: transition .* over max_transition"):
+        liberty.write_library(results, corner)
+
+
+@pytest.mark.parametrize("value", [None, "0.5", float("nan")])
+def test_last_transition_row_not_a_number_fails(value):
+    corner = typical_corner()
+    results = synthetic_results(corner)
+    inverter(results)["arcs"][0]["fall_transition"][-1][1] = value
+    with pytest.raises(liberty.LibertyError, match="INV_RA_X1/Y from A, fall_transition at load 1"):
+        liberty.write_library(results, corner)
 
 
 # ----------------------------------------------------------------- reader ---
