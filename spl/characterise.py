@@ -21,11 +21,10 @@ SET_RC = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ih
 
 # ------------------------------------------------------------------- grid ---
 
-SLEWS_NS      = (0.05, 0.2, 0.5, 1.0, 4.0)         # 20 to 80 %, 5 x 5 grid for the CI budget
+SLEWS_NS      = (0.05, 0.2, 0.5, 1.0, 1.5, 2.0)            # 20 to 80 %
+LOADS_FF      = (1.0, 5.0, 10.0, 21.0, 42.0, 84.0, 147.0, 210.0)
 SMALL_LOAD_FF = 1.0
-FANOUTS       = (1, 4, 10, 20)                     # INV_RA_X1 inputs, each behind its wire
 WIRE_UM       = 100.0
-LOAD_CELL     = "INV_RA_X1"
 
 DELAY_PCT     = 50
 SLEW_LOW_PCT  = 20
@@ -34,13 +33,21 @@ RAMP_SHARE    = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100
 
 # ----------------------------------------------------------------- timing ---
 # Every edge gets a window of its ramp plus a settling time that grows with
-# the load. A point whose output has not settled is run again, longer.
+# the load. A window has ended only once every node of the cell, internal
+# ones included, lies within SETTLE_FRACTION of the supply of its DC level in
+# the new input state. Points that miss are run again with four times the
+# settling time, at most RETRIES times.
 
 START_NS         = 0.1
-SETTLE_NS        = 1.5
-SETTLE_NS_PER_FF = 0.06
-SETTLE_TOLERANCE = 0.02     # share of the swing
+SETTLE_NS        = 3.5
+SETTLE_NS_PER_FF = 0.04
+SETTLE_FRACTION  = 0.01
 RETRIES          = 2
+
+# A channel counts as on in a DC state where its gate drive exceeds half the
+# supply. Nodes that no on channel ties to a rail or an input only drift with
+# leakage (the stack nodes of CMOS_FA_X1), so they are left out of the check.
+ON_SHARE         = 0.5
 
 # ngspice's error control does not shorten the step at a fast output edge
 # here, so the step is capped at a tenth of the fastest edge expected on the
@@ -57,6 +64,15 @@ class CharError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Device:
+    name:   str
+    drain:  str
+    gate:   str
+    source: str
+    kind:   str      # n or p
+
+
 # ----------------------------------------------------------------- set-up ---
 
 def wire_ff():
@@ -67,11 +83,6 @@ def wire_ff():
     if not match:
         raise CharError(f"{SET_RC} gives no Metal2 capacitance")
     return float(match.group(1)) * 1e3 * WIRE_UM
-
-
-def load_points(inverter_ff):
-    unit = inverter_ff + wire_ff()
-    return [SMALL_LOAD_FF] + [round(count * unit, 2) for count in FANOUTS]
 
 
 def read_ports(netlist, cell):
@@ -94,6 +105,64 @@ def read_ports(netlist, cell):
                 raise CharError(f"{path}: .subckt {cell.name} lacks {sorted(needed - set(ports))}")
             return ports
     raise CharError(f"{path} holds no .subckt {cell.name}")
+
+
+def read_devices(netlist, cell):
+    """MOS devices of the cell's .subckt, continuation lines joined."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharError(f"netlist {path} is missing")
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell.name
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0].startswith("+") and lines:
+            lines[-1] += [word for word in [words[0][1:]] + words[1:] if word]
+        else:
+            lines.append(words)
+
+    devices = []
+    for words in lines:
+        if words[0][0].lower() not in "xm":
+            continue
+        models = [word for word in words[1:] if "=" not in word]
+        if len(models) < 5:
+            raise CharError(f"{path}: device {words[0]} has no drain, gate, source, bulk and model")
+        model = models[4].lower()
+        kind = "n" if "nmos" in model else "p" if "pmos" in model else None
+        if kind is None:
+            raise CharError(f"{path}: device {words[0]} is a {models[4]}, not a MOS device")
+        devices.append(Device(words[0], *models[:3], kind))
+    if not devices:
+        raise CharError(f"{path}: .subckt {cell.name} holds no MOS device")
+    return devices
+
+
+def held_nodes(devices, levels, driven, vdd):
+    """Nodes tied to a driven node through channels that are on at `levels`."""
+    parent = {}
+
+    def root(node):
+        while parent.setdefault(node, node) != node:
+            node = parent[node]
+        return node
+
+    for device in devices:
+        gate, ends = levels[device.gate], (levels[device.drain], levels[device.source])
+        drive = gate - min(ends) if device.kind == "n" else max(ends) - gate
+        if drive > ON_SHARE * vdd:
+            parent[root(device.drain)] = root(device.source)
+    anchors = {root(node) for node in driven}
+    return {node for node in levels if root(node) in anchors}
 
 
 # ------------------------------------------------------------------ decks ---
@@ -145,6 +214,19 @@ class Setup:
     netlist: str
     ports:   list
 
+    def __post_init__(self):
+        self.devices = read_devices(self.netlist, self.cell)
+        terminals = {name for device in self.devices for name in (device.drain, device.gate, device.source)}
+        self.internal = sorted(terminals - set(self.ports))
+
+    @property
+    def nodes(self):
+        """Internal nodes, then outputs: every node whose settling is checked."""
+        return self.internal + list(self.cell.outputs)
+
+    def spice_node(self, node):
+        return node if node in self.ports else f"xdut.{node}"
+
     @property
     def vdd(self):
         return float(self.corner["vdd"])
@@ -171,6 +253,7 @@ class Setup:
 
     def save(self):
         nodes = list(self.cell.inputs) + list(self.cell.outputs)
+        nodes += [self.spice_node(node) for node in self.internal]
         nodes += [f"vsup_{supply}#branch" for supply in self.cell.supplies]
         nodes += [f"vin_{pin}#branch" for pin in self.cell.inputs]
         return "save " + " ".join(nodes)
@@ -181,8 +264,12 @@ def _hold(pin, level, vdd, point):
     return f"alter @vin_{pin}[pulse] = {_vector([value, value] + _pulse(0, 0, point)[2:])}"
 
 
-def transient(setup, pin, side, point, tag, outputs):
-    """Control lines and measure names of one point: `pin` rises, then falls."""
+def transient(setup, pin, side, point, tag, outputs, finals=None):
+    """Control lines and measure names of one point: `pin` rises, then falls.
+
+    `finals` gives, for each edge, the nodes whose level is read at the end
+    of its window.
+    """
     vdd = setup.vdd
     first, second, end = point.edges
     lines = [f"alter @vin_{pin}[pulse] = {_vector(_pulse(0, vdd, point))}"]
@@ -208,6 +295,13 @@ def transient(setup, pin, side, point, tag, outputs):
                     f"trig v({output}) val={begin:.6g} {delay} {output_edge}=1 "
                     f"targ v({output}) val={finish:.6g} {delay} {output_edge}=1")
             measure(f"v{edge}_{output}_{tag}", f"find v({output}) at={(stop - 0.001) * 1e-9:.6g}")
+        for output in setup.cell.outputs:
+            if output not in outputs.get(edge, {}) and output in (finals or {}).get(edge, {}):
+                measure(f"v{edge}_{output}_{tag}", f"find v({output}) at={(stop - 0.001) * 1e-9:.6g}")
+        for number, node in enumerate(setup.internal):
+            if node in (finals or {}).get(edge, {}):
+                measure(f"n{edge}_{number}_{tag}",
+                        f"find v({setup.spice_node(node)}) at={(stop - 0.001) * 1e-9:.6g}")
         span = f"from={start * 1e-9:.6g} to={stop * 1e-9:.6g}"
         for supply, level in setup.supplies().items():
             if level:
@@ -234,6 +328,10 @@ def static_run(runner, setup):
     for index, state in enumerate(states(cell.inputs)):
         body += [_hold(pin, level, vdd, point) for pin, level in state.items()]
         body.append("op")
+        for number, node in enumerate(setup.nodes):
+            name = f"dc{index}_{number}"
+            body += [f"let {name} = v({setup.spice_node(node)})", f"print {name}"]
+            names.append(name)
         for supply, level in setup.supplies().items():
             if level:
                 name = f"lk{index}_{supply}"
@@ -266,6 +364,22 @@ def static_run(runner, setup):
             raise CharError(f"{cell.name}: negative leakage in state {when_text(state)}")
         leakage.append({"state": state, "when": when_text(state), "pw": power * 1e12})
 
+    finals, floating = {}, {}
+    for index, state in enumerate(states(cell.inputs)):
+        levels = {**setup.supplies(), **{pin: vdd * level for pin, level in state.items()}}
+        levels.update({node: values[f"dc{index}_{number}"] for number, node in enumerate(setup.nodes)})
+        missing = sorted({name for device in setup.devices
+                          for name in (device.drain, device.gate, device.source)} - set(levels))
+        if missing:
+            raise CharError(f"{cell.name}: no DC level for {', '.join(missing)}")
+        held = held_nodes(setup.devices, levels, set(setup.supplies()) | set(cell.inputs), vdd)
+        when = when_text(state)
+        loose = [output for output in cell.outputs if output not in held]
+        if loose:
+            raise CharError(f"{cell.name}: output {', '.join(loose)} floats in state {when}")
+        finals[when] = {node: levels[node] for node in setup.nodes if node in held}
+        floating[when] = [node for node in setup.nodes if node not in held]
+
     pins = {}
     for pin, tag in cap_runs:
         rise = -values[f"q1_in_{tag}".lower()] / vdd * 1e15
@@ -275,24 +389,29 @@ def static_run(runner, setup):
         known = pins.setdefault(pin, {"rise": 0.0, "fall": 0.0})
         known["rise"] = max(known["rise"], rise)
         known["fall"] = max(known["fall"], fall)
-    return {"leakage": leakage, "pins": pins}
+    return {"leakage": leakage, "pins": pins, "finals": finals, "floating": floating}
 
 
-def sweep(runner, setup, pin, side, points, leakage, label):
+def sweep(runner, setup, pin, side, points, steady, label):
     """One ngspice run over `points`; points that fail to settle run again, longer.
 
-    Returns, per point index, per input edge and output: delay and slew in
-    ns and internal energy in fJ.
+    `steady` holds the leakage in pW and the DC level of every held node, in
+    each input state. Returns, per point index, per input edge and output:
+    delay and slew in ns, internal energy in fJ and the settling time used.
     """
     cell = setup.cell
     edges = output_edges(cell, pin, side)
+    finals = {}
+    for edge, level in ((1, 1), (2, 0)):
+        after = {**side, pin: level}
+        finals[edge] = steady["finals"][when_text({name: after[name] for name in cell.inputs})]
     results = {}
     pending = dict(points)
 
     for attempt in range(RETRIES + 1):
         body, names = [], []
         for index, point in pending.items():
-            lines, found = transient(setup, pin, side, point, str(index), edges)
+            lines, found = transient(setup, pin, side, point, str(index), edges, finals)
             body += lines
             names += found
         text = deck(setup, f"{label} {cell.name} {setup.corner['name']}", body)
@@ -301,7 +420,7 @@ def sweep(runner, setup, pin, side, points, leakage, label):
 
         again = {}
         for index, point in pending.items():
-            measured = _point_result(setup, pin, side, edges, index, point, values, leakage)
+            measured = _point_result(setup, pin, side, edges, index, point, values, steady, finals)
             if measured is None:
                 again[index] = Point(point.slew, point.load, point.settle * 4)
             else:
@@ -318,23 +437,26 @@ def _state_tag(side):
     return "".join(str(level) for level in side.values()) or "x"
 
 
-def _point_result(setup, pin, side, edges, index, point, values, leakage):
+def _point_result(setup, pin, side, edges, index, point, values, steady, finals):
     vdd = setup.vdd
     first, second, end = point.edges
     measured = {}
     for edge, switching in edges.items():
         after = {**side, pin: 1 if edge == 1 else 0}
-        leak = leakage[when_text({name: after[name] for name in setup.cell.inputs})] * 1e-12
+        leak = steady["leakage"][when_text({name: after[name] for name in setup.cell.inputs})] * 1e-12
         window = ((second - first) if edge == 1 else (end - second)) * 1e-9
         names = [f"d{edge}_{output}_{index}" for output in switching]
         names += [f"s{edge}_{output}_{index}" for output in switching]
         names += [f"v{edge}_{output}_{index}" for output in switching]
         names += [f"q{edge}_{supply}_{index}" for supply, level in setup.supplies().items() if level]
-        if any(name.lower() not in values for name in names):
+        reads = {output: f"v{edge}_{output}_{index}" for output in setup.cell.outputs
+                 if output in switching or output in finals[edge]}
+        reads.update({node: f"n{edge}_{number}_{index}" for number, node in enumerate(setup.internal)
+                      if node in finals[edge]})
+        if any(name.lower() not in values for name in names + list(reads.values())):
             return None
-        for output, output_edge in switching.items():
-            final = vdd if output_edge == "rise" else 0.0
-            if abs(values[f"v{edge}_{output}_{index}".lower()] - final) > SETTLE_TOLERANCE * vdd:
+        for node, name in reads.items():
+            if abs(values[name.lower()] - finals[edge][node]) > SETTLE_FRACTION * vdd:
                 return None
 
         energy = sum(-level * values[f"q{edge}_{supply}_{index}".lower()]
@@ -352,6 +474,7 @@ def _point_result(setup, pin, side, edges, index, point, values, leakage):
                 "delay":  values[f"d{edge}_{output}_{index}".lower()] * 1e9,
                 "slew":   values[f"s{edge}_{output}_{index}".lower()] * 1e9,
                 "energy": share * 1e15,
+                "settle": point.settle,
             }
     return measured
 
@@ -363,7 +486,7 @@ def grid_points(slews, loads):
 
 # ------------------------------------------------------------- corner run ---
 
-def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run):
+def characterise_corner(runner, corner, cell_names, netlist, rows_per_run, slews=SLEWS_NS, loads=LOADS_FF):
     """Results of one corner, as the Liberty writer reads them."""
     started = time.perf_counter()
     setups = {}
@@ -374,10 +497,9 @@ def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run
 
     # static runs
     statics = dict(zip(cell_names, runner.map(lambda name: static_run(runner, setups[name]), cell_names)))
-    if loads is None:
-        loads = load_points(_inverter_ff(statics))
-    points = grid_points(SLEWS_NS, loads)
-    leakages = {name: {item["when"]: item["pw"] for item in statics[name]["leakage"]}
+    points = grid_points(slews, loads)
+    steadies = {name: {"leakage": {item["when"]: item["pw"] for item in statics[name]["leakage"]},
+                       "finals": statics[name]["finals"]}
                 for name in cell_names}
 
     # probe shared conditions
@@ -388,7 +510,7 @@ def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run
               for member in arc.members}
     probe_results = dict(zip(probes, runner.map(
         lambda job: sweep(runner, setups[job[0]], job[1], job[2], probe_points,
-                          leakages[job[0]], "probe"),
+                          steadies[job[0]], "probe"),
         probes.values())))
 
     # full grids
@@ -400,12 +522,12 @@ def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run
     grids = {}
     for name, output, pin, when in chosen:
         for member in chosen[(name, output, pin, when)]:
-            for rows in _row_chunks(len(SLEWS_NS), rows_per_run):
+            for rows in _row_chunks(len(slews), rows_per_run):
                 indices = {index: points[index] for index in points
                            if index // len(loads) in rows}
                 grids[(name, pin, _state_tag(member), rows[0])] = (name, pin, member, indices)
     grid_results = dict(zip(grids, runner.map(
-        lambda job: sweep(runner, setups[job[0]], job[1], job[2], job[3], leakages[job[0]], "grid"),
+        lambda job: sweep(runner, setups[job[0]], job[1], job[2], job[3], steadies[job[0]], "grid"),
         grids.values())))
     merged = {}
     for (name, pin, tag, _), result in grid_results.items():
@@ -419,21 +541,17 @@ def characterise_corner(runner, corner, cell_names, netlist, loads, rows_per_run
             members = chosen[(name, arc.output, arc.input, arc.when)]
             sweeps = {_state_tag(member): merged[(name, arc.input, _state_tag(member))]
                       for member in members}
-            arcs.append(_tables(arc, sweeps, len(SLEWS_NS), len(loads)))
+            arcs.append(_tables(arc, sweeps, len(slews), len(loads)))
         cells[name] = {**statics[name], "arcs": arcs}
 
+    reruns = sum(any(value["settle"] > settle_time(points[index].load) for value in found.values())
+                 for result in grid_results.values() for index, found in result.items())
     wall = time.perf_counter() - started
-    return {"corner": corner, "netlist": netlist, "slews": list(SLEWS_NS), "loads": loads,
+    return {"corner": corner, "netlist": netlist, "slews": list(slews), "loads": list(loads),
+            "reruns": reruns,
             "thresholds": {"delay": DELAY_PCT, "slew_low": SLEW_LOW_PCT, "slew_high": SLEW_HIGH_PCT,
                            "ramp_share": RAMP_SHARE},
             "cells": cells, "wall_s": wall}
-
-
-def _inverter_ff(statics):
-    if LOAD_CELL not in statics:
-        raise CharError(f"loads need {LOAD_CELL} at the typical corner")
-    pin = statics[LOAD_CELL]["pins"]["A"]
-    return max(pin["rise"], pin["fall"])
 
 
 def _row_chunks(rows, size):
@@ -515,26 +633,16 @@ def main(argv=None):
     order = sorted(wanted, key=lambda corner: corner["name"] != typical["name"])
     runner = Runner(args.out, worker_count(args.jobs))
     try:
-        run_corners(runner, order, typical, cell_names, args)
+        run_corners(runner, order, cell_names, args)
     finally:
         runner.close()
     return 0
 
 
-def run_corners(runner, order, typical, cell_names, args):
-    # loads come from the typical corner's inverter input
-    loads = None
-    if order[0]["name"] != typical["name"]:
-        setup = Setup(typical, cell_list.CELLS[LOAD_CELL], args.netlist.format(cell=LOAD_CELL),
-                      read_ports(args.netlist.format(cell=LOAD_CELL), cell_list.CELLS[LOAD_CELL]))
-        loads = load_points(_inverter_ff({LOAD_CELL: static_run(runner, setup)}))
-
+def run_corners(runner, order, cell_names, args):
     for corner in order:
         name = corner["name"]
-        results = characterise_corner(runner, corner, cell_names, args.netlist, loads,
-                                      args.rows_per_run)
-        if loads is None:
-            loads = results["loads"]
+        results = characterise_corner(runner, corner, cell_names, args.netlist, args.rows_per_run)
         results["run"] = str(runner.folder_root)
         text = json.dumps(results, indent=1) + "\n"
         (runner.folder_root / name).mkdir(parents=True, exist_ok=True)
@@ -549,7 +657,8 @@ def run_corners(runner, order, typical, cell_names, args):
         os.replace(partial, folder / "results.json")
 
         line = (f"{name}: {runner.runs.get(name, 0)} ngspice runs, "
-                f"{runner.transients.get(name, 0)} transients, {len(cell_names)} cells, "
+                f"{runner.transients.get(name, 0)} transients, {results['reruns']} points run again, "
+                f"{len(cell_names)} cells, "
                 f"{runner.workers} workers, wall {results['wall_s']:.1f} s, "
                 f"ngspice busy {runner.busy.get(name, 0.0):.1f} s, run {runner.folder_root}")
         print(line)

@@ -21,7 +21,10 @@ ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "char"
 NETLIST = CASES / "INV_RA_X1.spice"
 POINT   = (CASES / "point.out").read_text()
+STATIC  = (CASES / "static.out").read_text()
 LEAKAGE = {"!A": 1.0, "A": 2.0}
+FINALS  = {"!A": {"AN": 3.3, "X": 0.0, "Y": 3.3}, "A": {"AN": 0.0, "X": 3.3, "Y": 0.0}}
+STEADY  = {"leakage": LEAKAGE, "finals": FINALS}
 
 
 class Canned:
@@ -48,13 +51,13 @@ def one_point(load=1.0):
 # ----------------------------------------------------------------- sweeps ---
 
 def test_point_reads_as_delay_slew_and_energy():
-    result = ch.sweep(Canned(POINT), inverter_setup(), "A", {}, one_point(), LEAKAGE, "grid")[0]
+    result = ch.sweep(Canned(POINT), inverter_setup(), "A", {}, one_point(), STEADY, "grid")[0]
     fall, rise = result[(1, "Y")], result[(2, "Y")]
     assert (fall["edge"], rise["edge"]) == ("fall", "rise")
-    assert fall["delay"] == pytest.approx(0.151839)
-    assert rise["slew"] == pytest.approx(0.04740812)
-    assert fall["energy"] == pytest.approx(3.3 * 2.83690e-14 * 1e15, rel=1e-3)
-    assert rise["energy"] == pytest.approx(3.3 * 3.25827e-14 * 1e15 - 1.0 * 3.3 ** 2, rel=1e-3)
+    assert fall["delay"] == pytest.approx(0.1998729)
+    assert rise["slew"] == pytest.approx(0.03926782)
+    assert fall["energy"] == pytest.approx(3.3 * 2.94711e-14 * 1e15, rel=1e-3)
+    assert rise["energy"] == pytest.approx(3.3 * 3.28476e-14 * 1e15 - 1.0 * 3.3 ** 2, rel=1e-3)
 
 
 def test_failed_measure_is_an_error_after_retries():
@@ -63,19 +66,132 @@ def test_failed_measure_is_an_error_after_retries():
                                  " meas tran d2_y_0 ... failed!")
     runner = Canned(failed)
     with pytest.raises(ch.CharError, match="no complete"):
-        ch.sweep(runner, inverter_setup(), "A", {}, one_point(), LEAKAGE, "grid")
+        ch.sweep(runner, inverter_setup(), "A", {}, one_point(), STEADY, "grid")
     assert runner.calls == ch.RETRIES + 1
 
 
 def test_unsettled_output_is_an_error_after_retries():
     unsettled = POINT.replace("v2_y_0              =  3.300000e+00", "v2_y_0 = 2.9")
     with pytest.raises(ch.CharError, match="settled"):
-        ch.sweep(Canned(unsettled), inverter_setup(), "A", {}, one_point(), LEAKAGE, "grid")
+        ch.sweep(Canned(unsettled), inverter_setup(), "A", {}, one_point(), STEADY, "grid")
+
+
+# Node X (n1_1) must lie within 1 % of 3.3 V, 33 mV, of its DC level after the
+# first edge, and node AN (n2_0) likewise after the second.
+@pytest.mark.parametrize("line, value, settled", [
+    ("n1_1_0              =  3.300000e+00", 3.268, True),
+    ("n1_1_0              =  3.300000e+00", 3.266, False),
+    ("n2_0_0              =  3.300000e+00", 3.268, True),
+    ("n2_0_0              =  3.300000e+00", 3.266, False),
+    ("n1_0_0              =  6.971221e-10", 0.032, True),
+    ("n1_0_0              =  6.971221e-10", 0.034, False),
+])
+def test_internal_node_settles_within_one_percent(line, value, settled):
+    runner = Canned(POINT.replace(line, f"{line.split()[0]} = {value}"))
+    if settled:
+        ch.sweep(runner, inverter_setup(), "A", {}, one_point(), STEADY, "grid")
+        assert runner.calls == 1
+    else:
+        with pytest.raises(ch.CharError, match="settled"):
+            ch.sweep(runner, inverter_setup(), "A", {}, one_point(), STEADY, "grid")
+        assert runner.calls == ch.RETRIES + 1
+
+
+def test_missing_node_level_is_an_error_after_retries():
+    runner = Canned(POINT.replace("n2_1_0 ", "n2_9_0 "))
+    with pytest.raises(ch.CharError, match="no complete"):
+        ch.sweep(runner, inverter_setup(), "A", {}, one_point(), STEADY, "grid")
+    assert runner.calls == ch.RETRIES + 1
+
+
+def test_longer_window_on_a_miss():
+    seen = []
+
+    class Once(Canned):
+        def run(self, corner, name, deck, transients):
+            seen.append(re.search(r"^tran \S+ (\S+)", deck, re.M)[1])
+            return super().run(corner, name, deck, transients) if len(seen) > 1 else \
+                POINT.replace("n1_1_0              =  3.300000e+00", "n1_1_0 = 3.1")
+
+    result = ch.sweep(Once(POINT), inverter_setup(), "A", {}, one_point(), STEADY, "grid")[0]
+    assert result[(1, "Y")]["settle"] == pytest.approx(4 * ch.settle_time(1.0))
+    assert float(seen[1]) > float(seen[0]) * 2
+
+
+# ------------------------------------------------------------ held nodes ---
+
+def stack(gates):
+    """Y pulled low through N1 and N2 in series, and high through P1."""
+    return [ch.Device("N1", "Y", "G1", "M", "n"), ch.Device("N2", "M", "G2", "VSS", "n"),
+            ch.Device("P1", "Y", "G1", "VDD", "p")]
+
+
+@pytest.mark.parametrize("levels, held", [
+    ({"G1": 3.3, "G2": 3.3, "Y": 0.0, "M": 0.0}, {"Y", "M"}),
+    ({"G1": 0.0, "G2": 0.0, "Y": 3.3, "M": 1.1}, {"Y"}),
+    ({"G1": 0.0, "G2": 3.3, "Y": 3.3, "M": 0.0}, {"Y", "M"}),
+    ({"G1": 3.3, "G2": 0.0, "Y": 0.4, "M": 0.4}, set()),
+])
+def test_floating_stack_node_is_left_out(levels, held):
+    levels = {**levels, "VDD": 3.3, "VSS": 0.0}
+    driven = {"VDD", "VSS", "G1", "G2"}
+    found = ch.held_nodes(stack(None), levels, driven, 3.3) - driven
+    assert found == held
+    assert ch.held_nodes(list(reversed(stack(None))), levels, driven, 3.3) - driven == held
+
+
+def test_gate_drive_just_past_half_the_supply_turns_a_channel_on():
+    devices = [ch.Device("N1", "Y", "G", "VSS", "n")]
+    base = {"Y": 1.0, "VSS": 0.0, "VDD": 3.3}
+    assert ch.held_nodes(devices, {**base, "G": 1.66}, {"VSS", "G"}, 3.3) >= {"Y"}
+    assert "Y" not in ch.held_nodes(devices, {**base, "G": 1.64}, {"VSS", "G"}, 3.3)
+
+
+def test_devices_of_the_case_netlist():
+    devices = ch.read_devices(NETLIST, CELLS["INV_RA_X1"])
+    assert len(devices) == 7
+    assert ch.Device("XMPK", "X", "Y", "VDD", "p") in devices
+    assert inverter_setup().internal == ["AN", "X"]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XMN2 Y X VSS VSS sg13_hv_nmos w=0.80u l=0.45u", None),
+    ("XMN2 Y X VSS sg13_hv_nmos w=0.80u", "no drain"),
+    ("XMN2 Y X VSS VSS sg13_hv_diode w=0.80u", "not a MOS"),
+])
+def test_garbled_device_line_fails(tmp_path, line, message):
+    netlist = tmp_path / "INV_RA_X1.spice"
+    netlist.write_text(f".subckt INV_RA_X1 A Y VDD VSS\n{line}\n.ends\n")
+    if message is None:
+        assert len(ch.read_devices(netlist, CELLS["INV_RA_X1"])) == 1
+    else:
+        with pytest.raises(ch.CharError, match=message):
+            ch.read_devices(netlist, CELLS["INV_RA_X1"])
+
+
+def test_netlist_without_devices_fails(tmp_path):
+    netlist = tmp_path / "INV_RA_X1.spice"
+    netlist.write_text(".subckt INV_RA_X1 A Y VDD VSS\nC1 A Y 1f\n.ends\n")
+    with pytest.raises(ch.CharError, match="no MOS device"):
+        ch.read_devices(netlist, CELLS["INV_RA_X1"])
 
 
 def test_static_run_without_leakage_fails():
-    with pytest.raises(ch.CharError, match="no value for lk0_vdd"):
+    with pytest.raises(ch.CharError, match="no value for .*lk0_vdd"):
         ch.static_run(Canned(POINT.replace("_0 ", "_A_0 ")), inverter_setup())
+
+
+def test_static_run_reads_dc_levels():
+    static = ch.static_run(Canned(STATIC), inverter_setup())
+    assert static["finals"]["!A"] == pytest.approx({"AN": 3.3, "X": 0.0, "Y": 3.3}, abs=1e-6)
+    assert static["finals"]["A"] == pytest.approx({"AN": 0.0, "X": 3.3, "Y": 0.0}, abs=1e-6)
+    assert static["floating"] == {"!A": [], "A": []}
+
+
+def test_floating_output_fails():
+    # X at half the supply turns neither output device on
+    with pytest.raises(ch.CharError, match="output Y floats in state !A"):
+        ch.static_run(Canned(STATIC.replace("dc0_1 = 3.2707345991e-10", "dc0_1 = 1.65")), inverter_setup())
 
 
 # --------------------------------------------------------------- netlists ---
@@ -136,7 +252,8 @@ def test_sweep_agrees_with_a_plain_deck(tmp_path):
     setup = inverter_setup()
     runner = ngspice.Runner(tmp_path / "char", 1)
     try:
-        result = ch.sweep(runner, setup, "A", {}, one_point(20.0), {"!A": 0.0, "A": 0.0}, "grid")[0]
+        steady = {"leakage": {"!A": 0.0, "A": 0.0}, "finals": FINALS}
+        result = ch.sweep(runner, setup, "A", {}, one_point(20.0), steady, "grid")[0]
     finally:
         runner.close()
 
@@ -180,16 +297,18 @@ def test_shared_when_keeps_the_slowest_state_at_every_point(tmp_path, monkeypatc
     loads = [2.0, 20.0]
     runner = ngspice.Runner(tmp_path, 2)
     try:
-        results = ch.characterise_corner(runner, corner, ["MUX_T"], str(CASES / "{cell}.spice"), loads, 0)
+        results = ch.characterise_corner(runner, corner, ["MUX_T"], str(CASES / "{cell}.spice"), 0,
+                                         ch.SLEWS_NS, loads)
         arcs = {(arc["output"], arc["input"], arc["when"]): arc for arc in results["cells"]["MUX_T"]["arcs"]}
         assert len(arcs) == 8
         arc = arcs[("Y", "A0", "!S")]
         assert arc["sense"] == "positive_unate" and arc["states"] == ["!A1 & !S", "A1 & !S"]
 
         setup = ch.Setup(corner, mux, str(CASES / "MUX_T.spice"), ch.read_ports(CASES / "MUX_T.spice", mux))
-        leakage = {item["when"]: item["pw"] for item in results["cells"]["MUX_T"]["leakage"]}
+        steady = {"leakage": {item["when"]: item["pw"] for item in results["cells"]["MUX_T"]["leakage"]},
+                  "finals": results["cells"]["MUX_T"]["finals"]}
         points = ch.grid_points(ch.SLEWS_NS, loads)
-        each = [ch.sweep(runner, setup, "A0", state, points, leakage, "check")
+        each = [ch.sweep(runner, setup, "A0", state, points, steady, "check")
                 for state in ({"A1": 0, "S": 0}, {"A1": 1, "S": 0})]
     finally:
         runner.close()

@@ -12,7 +12,7 @@ import pytest
 from simulation import CORNERS, ROOT, extracted_netlist
 from spl import characterise as ch
 from spl import liberty
-from spl.arcs import plan_arcs, slowest, states
+from spl.arcs import plan_arcs, slowest
 from spl.cells import CELLS
 from spl.functions import when_text
 from spl.ngspice import Runner
@@ -192,14 +192,16 @@ def test_simulated_transition_at_max_capacitance(tmp_path, cell_name, corner):
     assert len(plan) == 1, f"{cell_name} {related} to {output} when {when!r} is not one planned arc"
     netlist = extracted_netlist(cell_name)
     setup = ch.Setup(CORNERS[corner], cell, str(netlist), ch.read_ports(netlist, cell))
-    leakage = {when_text(state): 0.0 for state in states(cell.inputs)}
     point = {0: ch.Point(limit, load, ch.settle_time(load))}
     direction = kind.split("_")[0]
     runner = Runner(tmp_path, 1)
     try:
+        static = ch.static_run(runner, setup)
+        leakage = {item["when"]: item["pw"] for item in static["leakage"]}
+        steady = {"leakage": leakage, "finals": static["finals"]}
         edges = {}
         for member in plan[0].members:
-            result = ch.sweep(runner, setup, related, member, point, leakage, "maxcap")[0]
+            result = ch.sweep(runner, setup, related, member, point, steady, "maxcap")[0]
             edges[when_text(member)] = [value for (_, name), value in result.items()
                                         if name == output and value["edge"] == direction][0]
     finally:
