@@ -117,7 +117,7 @@ def simulate(runner, corner, cell_name, netlist, results, picks):
         slew, load = centre(slews, loads, row, column)
         for member in _members(cell, arc):
             key = (arc["input"], when_text(member))
-            jobs.setdefault(key, (arc["input"], member, {}))[2][(number, row, column)] = \
+            jobs.setdefault(key, (arc["input"], member, {}))[2][(row, column)] = \
                 Point(slew, load, settle_time(load))
 
     def run(job):
@@ -134,7 +134,7 @@ def simulate(runner, corner, cell_name, netlist, results, picks):
         slew, load = centre(slews, loads, row, column)
         members = [when_text(member) for member in _members(cell, arc)]
         for edge in (1, 2):
-            found = {tag: simulated[(arc["input"], tag)][(number, row, column)][(edge, arc["output"])]
+            found = {tag: simulated[(arc["input"], tag)][(row, column)][(edge, arc["output"])]
                      for tag in members}
             worst = found[slowest({tag: value["delay"] for tag, value in found.items()})]
             delay_name, slew_name = EDGE_TABLES[edge][worst["edge"]]

@@ -12,9 +12,9 @@ from spl.functions import FunctionError, parse_function, to_verilog
 from spl.liberty import LibertyError, read_liberty, table_index, table_values
 
 # Specify delays are the typical Liberty's at one table point: 0.2 ns input
-# slew and the second load, one INV_RA_X1 input behind 100 um of Metal2.
-SLEW_NS    = 0.2
-LOAD_INDEX = 1
+# slew and 21 fF, about one INV_RA_X1 input behind 100 um of Metal2.
+SLEW_NS = 0.2
+LOAD_FF = 21.0
 
 RULE = "// " + "-" * 77
 
@@ -25,9 +25,10 @@ def named_point(library, table):
     matches = [row for row, slew in enumerate(slews) if abs(slew - SLEW_NS) < 1e-9]
     if not matches:
         raise LibertyError(f"table {table.kind} has no {SLEW_NS} ns slew")
-    if LOAD_INDEX >= len(loads):
-        raise LibertyError(f"table {table.kind} has no load point {LOAD_INDEX}")
-    return matches[0], LOAD_INDEX, loads[LOAD_INDEX]
+    columns = [column for column, load in enumerate(loads) if abs(load - LOAD_FF) < 1e-9]
+    if not columns:
+        raise LibertyError(f"table {table.kind} has no {LOAD_FF:g} fF load")
+    return matches[0], columns[0], loads[columns[0]]
 
 
 def path_delays(library, cell_name, output):

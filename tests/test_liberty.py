@@ -29,7 +29,7 @@ def synthetic_value(kind, row, column, index, number, limit):
 def synthetic_results(corner):
     """Results with a distinct value at every table point, no simulation."""
     slews = list(ch.SLEWS_NS)
-    loads = [1.0, 20.5, 82.0, 205.0, 410.0]
+    loads = [1.0, 21.0, 82.0, 205.0, 410.0]
     cells = {}
     for name in LOGIC:
         cell = CELLS[name]

@@ -43,8 +43,9 @@ def liberty_delays(library):
                     table = timing.one(kind)
                     template = library.one("lu_table_template", table.names[0])
                     slews = liberty.numbers(template.complex["index_1"][0][0])
+                    loads = liberty.numbers(template.complex["index_2"][0][0])
                     values.append(liberty.table_values(table)[slews.index(verilog.SLEW_NS)]
-                                  [verilog.LOAD_INDEX])
+                                  [loads.index(verilog.LOAD_FF)])
                 when = timing.attributes.get("when", "")
                 if when:
                     when = verilog._strip(to_verilog(parse_function(when)))
