@@ -85,6 +85,7 @@ include mk/rules.mk
 include mk/pins.mk
 include mk/lvs.mk
 include mk/check_block.mk
+include mk/check_corners.mk
 include mk/power.mk
 include mk/study.mk
 
@@ -104,7 +105,7 @@ views: lef liberty verilog
 # later ones, so that CI prints every failure.
 
 STEP   := tools/step.sh
-CHECKS := check-rules check-pins lvs-klayout check-block
+CHECKS := check-rules check-pins lvs-klayout check-block check-corners
 
 # One pytest worker a core. Tests that share a module fixture stay on one
 # worker, and tests/conftest.py sets the order in which the rest go out.
