@@ -352,8 +352,8 @@ def report(results, cell_count, condition_count):
 # node that they restore. A wider keeper gets its diffusion areas scaled and
 # its perimeters lengthened with the width.
 
-DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$")
-SCALES = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+DEVICE    = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$")
+SCALES    = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TOLERANCE = 1e-6     # um
 
 
@@ -397,6 +397,8 @@ def widen(text, node, width):
         raise CheckError(f"no keeper restores {node}")
     words = lines[index].split()
     sizes = {key: _si(value) for key, value in _sizes(words).items() if key in ("w", "ad", "as", "pd", "ps")}
+    if "w" not in sizes:
+        raise CheckError(f"the keeper of {node} has no width")
     drawn, wide = sizes["w"], width * 1e-6
     scaled = {"w": wide}
     for key in ("ad", "as"):
@@ -437,16 +439,16 @@ def keeper_margin(runner, netlist, folder, node, tables, temps=TEMPS, widest=MAR
     top = round((widest - drawn) / R.WIDTH_STEP)
     runs = 0
 
-    def passes(steps_wide):
-        nonlocal runs
-        width = round(drawn + steps_wide * R.WIDTH_STEP, 3)
-        path = Path(folder) / f"{cell.name}_{node}_{width:.3f}.spice"
-        path.write_text(widen(text, node, width))
-        runs += len(temps)
-        return evaluates(runner, cell, path, temps, f"_{node}_{width:.3f}", tables)
-
     def width(steps_wide):
         return round(drawn + steps_wide * R.WIDTH_STEP, 3)
+
+    def passes(steps_wide):
+        nonlocal runs
+        tag = f"_{node}_{width(steps_wide):.3f}"
+        path = Path(folder) / f"{cell.name}{tag}.spice"
+        path.write_text(widen(text, node, width(steps_wide)))
+        runs += len(temps)
+        return evaluates(runner, cell, path, temps, tag, tables)
 
     if not passes(0):
         raise CheckError(f"{cell.name} misses at {MARGIN_PROCESS} with the drawn keepers")
@@ -538,7 +540,7 @@ def main(argv=None):
         return main_check(args) if args.command == "check" else main_margin(args)
     except (CheckError, CornerError, FunctionError) as error:
         print(f"corners: {error}")
-        print(f"corners: FAIL")
+        print("corners: FAIL")
         return 1
 
 

@@ -36,7 +36,7 @@ def output(values):
     return "\n".join(["No. of Data Rows : 500", *lines, END_MARK, ""])
 
 
-def ideal(xor, vdd=3.0, **changes):
+def ideal(xor, **changes):
     values = {}
     for step in xor.sequence:
         for pin in xor.cell.outputs:
@@ -272,6 +272,7 @@ def test_widened_keeper_scales_its_diffusion():
     (STAGE, "sn", "no keeper restores sn"),
     (STAGE.replace("w=0.3u", "w=0.3x"), "xn", "cannot be read"),
     (STAGE + KEEPER.replace("X14", "X15") + "\n", "xn", "two keepers"),
+    (STAGE.replace(" w=0.3u", ""), "xn", "no width"),
 ])
 def test_bad_keeper_netlist_fails(text, node, message):
     with pytest.raises(CheckError, match=message):
