@@ -43,3 +43,16 @@ $(BUILD)/lib/spl13hv_%.lib: $(CHAR_DIR)/%/results.json spl/liberty.py spl/corner
 
 $(CHAR_VERILOG): $(BUILD)/lib/spl13hv_$(CHAR_TYPICAL).lib spl/verilog.py spl/liberty.py spl/functions.py spl/cells.py
 	$(PYTHON) -m spl.verilog --lib $< --out $@
+
+# ------------------------------------------------------------- midpoints ---
+# Every interval centre of every arc at both corners, against the tables. The
+# record of the worst intervals is what the unit tests simulate again, so it
+# is written again whenever a cell or the grid changes.
+
+MIDPOINTS_RECORD := tests/cases/midpoints/worst.json
+
+.PHONY: midpoints
+
+midpoints: $(CHAR_RESULTS) $(CHAR_CELLS:%=$(NETLIST)/%.spice) spl/midpoints.py
+	$(PYTHON) -m spl.midpoints --char $(CHAR_DIR) $(CHAR_CORNERS:%=--corner %) \
+	    --netlist '$(NETLIST)/{cell}.spice' --record $(MIDPOINTS_RECORD) --out $(BUILD)/midpoints

@@ -231,6 +231,12 @@ def _write_logic(out, cell, data, results):
         out.attribute("function", f'"{function}"')
         out.attribute("related_power_pin", power)
         out.attribute("related_ground_pin", ground)
+        for arc in arcs:
+            condition = f" when {arc['when']}" if arc["when"] else ""
+            for table in TABLES:
+                where = f"{cell.name} {arc['input']} to {pin}{condition}, {table}"
+                earliest = _ramp_starts(results) if table in DELAYS else None
+                _checked_table(arc.get(table), where, earliest)
         out.attribute("max_capacitance", _number(
             max_capacitance(arcs, results["loads"], _max_transition(results), f"{cell.name}/{pin}")))
         for arc in arcs:
@@ -240,11 +246,8 @@ def _write_logic(out, cell, data, results):
             out.attribute("timing_type", "combinational")
             if arc["when"]:
                 out.attribute("when", f'"{arc["when"]}"')
-            condition = f" when {arc['when']}" if arc["when"] else ""
             for table in TABLES:
-                where = f"{cell.name} {arc['input']} to {pin}{condition}, {table}"
-                earliest = _ramp_starts(results) if table in DELAYS else None
-                out.table(table, _table_name(results), _checked_table(arc[table], where, earliest))
+                out.table(table, _table_name(results), arc[table])
             out.close()
         for arc in arcs:
             out.open("internal_power ()")
@@ -271,29 +274,33 @@ def _max_transition(results):
 
 
 def max_capacitance(arcs, loads, limit, where):
-    """Load at which the slowest transition of `arcs` on the last slew row
-    reaches `limit`, or the last load where it stays below.
+    """Least load at which any rise or fall transition of `arcs`, at any input
+    slew, reaches `limit`; the last load where none does.
 
-    Values are read as written, and each column takes the largest rise or
-    fall transition of any arc. The crossing is interpolated linearly
-    between two loads, as OpenSTA reads the table.
+    Values are read as written, and each row's crossing is interpolated
+    linearly between two loads, as OpenSTA reads the table. At the load
+    returned, the slowest arc is at the limit and no arc is over it.
     """
     if not arcs:
         raise LibertyError(f"{where}: no timing arc for max_capacitance")
-    slowest = [0.0] * len(loads)
+    least = loads[-1]
     for arc in arcs:
         for table in ("rise_transition", "fall_transition"):
             name = f"{where} from {arc.get('input')}, {table}"
             rows = arc.get(table)
-            if not isinstance(rows, list) or not rows or not isinstance(rows[-1], list):
-                raise LibertyError(f"{name} has no last slew row")
-            if len(rows[-1]) != len(loads):
-                raise LibertyError(f"{name} holds {len(rows[-1])} loads on its last row, not {len(loads)}")
-            for column, value in enumerate(rows[-1]):
-                written = float(_number(_positive(value, f"{name} at load {column}")))
-                slowest[column] = max(slowest[column], written)
+            if not isinstance(rows, list) or not rows or not all(isinstance(row, list) for row in rows):
+                raise LibertyError(f"{name} has no slew rows")
+            for number, row in enumerate(rows):
+                if len(row) != len(loads):
+                    raise LibertyError(f"{name} holds {len(row)} loads on slew row {number}, not {len(loads)}")
+                written = [float(_number(_positive(value, f"{name} at slew {number}, load {column}")))
+                           for column, value in enumerate(row)]
+                least = min(least, _crossing(written, loads, limit, f"{name} at slew {number}"))
+    return least
 
-    for column, value in enumerate(slowest):
+
+def _crossing(values, loads, limit, where):
+    for column, value in enumerate(values):
         if value < limit:
             continue
         if column == 0:
@@ -301,8 +308,8 @@ def max_capacitance(arcs, loads, limit, where):
                 raise LibertyError(f"{where}: transition {value:g} ns at the first load {loads[0]:g} fF "
                                    f"is over max_transition {limit:g} ns")
             return loads[0]
-        low, high = slowest[column - 1], value
-        share = (limit - low) / (high - low)
+        low = values[column - 1]
+        share = (limit - low) / (value - low)
         return loads[column - 1] + share * (loads[column] - loads[column - 1])
     return loads[-1]
 
@@ -310,6 +317,8 @@ def max_capacitance(arcs, loads, limit, where):
 def _checked_table(values, where, earliest=None):
     """Transitions must be positive. A delay must only follow the start of its
     input ramp, given for each slew row in `earliest`."""
+    if not isinstance(values, list) or not all(isinstance(line, list) for line in values):
+        raise LibertyError(f"{where} is no table")
     for row, line in enumerate(values):
         for column, value in enumerate(line):
             point = f"{where} at slew {row}, load {column}"

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import hashlib
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -49,42 +49,82 @@ def bound(value):
     return max(SHARE * abs(value), FLOOR_NS)
 
 
-def _bend(points, values, first):
-    """Gap between the chord of interval `first` and the parabola through it
-    and its nearer outer neighbour, at the interval's middle."""
-    third = first + 2 if first + 2 < len(points) else first - 1
-    if third < 0:
-        return 0.0
-    xs = [points[first], points[first + 1], points[third]]
-    ys = [values[first], values[first + 1], values[third]]
-    middle = (xs[0] + xs[1]) / 2
-    parabola = sum(ys[k] * math.prod((middle - xs[m]) / (xs[k] - xs[m]) for m in range(3) if m != k)
-                   for k in range(3))
-    return abs(parabola - (ys[0] + ys[1]) / 2)
+def ratio(row):
+    return abs(row["error_ns"]) / row["bound_ns"]
 
 
-def bend_score(slews, loads, table, row, column):
-    """Estimated interpolation error of an interval, in units of its bound."""
-    scores = []
-    for line in (row, row + 1):
-        scores.append(_bend(loads, table[line], column) / bound(table[line][column]))
-    for line in (column, column + 1):
-        values = [table[index][line] for index in range(len(slews))]
-        scores.append(_bend(slews, values, row) / bound(table[row][line]))
-    return max(scores)
+def worst_rows(rows, count):
+    """The `count` intervals of each cell and corner whose worst value lies
+    nearest its bound, or furthest past it."""
+    intervals = {}
+    for row in rows:
+        key = (row["corner"], row["cell"], row["input"], row["output"], row["when"], row["row"], row["column"])
+        intervals[key] = max(intervals.get(key, 0.0), ratio(row))
+    chosen = []
+    for place in sorted({key[:2] for key in intervals}):
+        ranked = sorted((key for key in intervals if key[:2] == place), key=lambda key: (-intervals[key], key))
+        for key in ranked[:count]:
+            chosen.append(dict(zip(("corner", "cell", "input", "output", "when", "row", "column"), key),
+                               ratio=round(intervals[key], 4)))
+    return chosen
 
 
-def worst_intervals(results, cell_name, count):
-    """The `count` (arc number, row, column) of a cell with the largest bend score."""
-    slews, loads = results["slews"], results["loads"]
-    scored = []
-    for number, arc in enumerate(results["cells"][cell_name]["arcs"]):
-        for row in range(len(slews) - 1):
-            for column in range(len(loads) - 1):
-                score = max(bend_score(slews, loads, arc[name], row, column) for name in TIMING)
-                scored.append((score, number, row, column))
-    scored.sort(key=lambda item: (-item[0], item[1:]))
-    return [item[1:] for item in scored[:count]]
+def digest(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MidpointError(f"{path} is missing")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def write_record(path, rows, results, netlist, run, count):
+    corners = sorted({row["corner"] for row in rows})
+    cells = sorted({row["cell"] for row in rows})
+    record = {
+        "generator": "python -m spl.midpoints --record; do not edit",
+        "run": str(run),
+        "slews": results["slews"], "loads": results["loads"],
+        "netlists": {cell: digest(netlist.format(cell=cell)) for cell in cells},
+        "summary": {corner: {"values": sum(row["corner"] == corner for row in rows),
+                             "misses": sum(row["corner"] == corner and not row["ok"] for row in rows),
+                             "worst_ratio": round(max(ratio(row) for row in rows if row["corner"] == corner), 4)}
+                    for corner in corners},
+        "worst": worst_rows(rows, count),
+    }
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def recorded_intervals(record_path, results, corner, cell_name, netlist):
+    """(arc number, row, column) of the recorded worst intervals of a cell.
+
+    The record must come from the same grid and the same extracted netlist,
+    else the worst intervals are not known and the study must be run again.
+    """
+    path = Path(record_path)
+    if not path.is_file():
+        raise MidpointError(f"{path} is missing; run make midpoints")
+    try:
+        record = json.loads(path.read_text())
+        slews, loads, netlists, worst = record["slews"], record["loads"], record["netlists"], record["worst"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise MidpointError(f"{path} cannot be read: {error}") from None
+    if slews != results["slews"] or loads != results["loads"]:
+        raise MidpointError(f"{path} holds another grid; run make midpoints")
+    if netlists.get(cell_name) != digest(netlist.format(cell=cell_name)):
+        raise MidpointError(f"{cell_name} changed since {path} was written; run make midpoints")
+    arcs = results["cells"][cell_name]["arcs"]
+    picks = []
+    for item in worst:
+        if item.get("corner") != corner or item.get("cell") != cell_name:
+            continue
+        numbers = [number for number, arc in enumerate(arcs)
+                   if (arc["input"], arc["output"], arc["when"]) == (item["input"], item["output"], item["when"])]
+        if len(numbers) != 1:
+            raise MidpointError(f"{path}: {cell_name} has no arc {item['input']} to {item['output']} "
+                                f"when {item['when']!r}")
+        picks.append((numbers[0], item["row"], item["column"]))
+    if not picks:
+        raise MidpointError(f"{path} names no interval of {cell_name} at {corner}")
+    return picks
 
 
 # ------------------------------------------------------------- simulation ---
@@ -181,7 +221,8 @@ def main(argv=None):
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
     parser.add_argument("--corner", action="append", required=True)
     parser.add_argument("--cell", action="append", help="default: every logic cell")
-    parser.add_argument("--worst", type=int, default=0, help="intervals a cell by bend score (default: all)")
+    parser.add_argument("--record", help="write the worst intervals of each cell and corner here")
+    parser.add_argument("--count", type=int, default=2, help="intervals a cell and corner in the record")
     parser.add_argument("--out", default="build/midpoints")
     parser.add_argument("--jobs", type=int)
     args = parser.parse_args(argv)
@@ -195,14 +236,15 @@ def main(argv=None):
             for cell_name in args.cell or cell_list.LOGIC:
                 if cell_name not in results["cells"]:
                     raise MidpointError(f"{cell_name} has no results at {name}")
-                picks = (worst_intervals(results, cell_name, args.worst) if args.worst
-                         else all_intervals(results, cell_name))
-                rows += simulate(runner, corner, cell_name, args.netlist, results, picks)
+                rows += simulate(runner, corner, cell_name, args.netlist, results,
+                                 all_intervals(results, cell_name))
     finally:
         runner.close()
 
     (runner.folder_root / "midpoints.json").write_text(json.dumps(rows, indent=1) + "\n")
-    for row in sorted(rows, key=lambda row: -abs(row["error_ns"]) / row["bound_ns"]):
+    if args.record:
+        write_record(args.record, rows, results, args.netlist, runner.folder_root, args.count)
+    for row in sorted(rows, key=lambda row: -ratio(row))[:20]:
         print(line(row))
     misses = sum(not row["ok"] for row in rows)
     print(f"midpoints: {len(rows)} values, {misses} over 5 % or 10 ps, run {runner.folder_root}")

@@ -245,7 +245,7 @@ def test_transition_below_the_limit_gives_the_last_load():
     results = synthetic_results(corner)
     for arc in inverter(results)["arcs"]:
         for table in ("rise_transition", "fall_transition"):
-            arc[table][-1] = [value / 2 for value in arc[table][-1]]
+            arc[table] = [[value / 2 for value in row] for row in arc[table]]
     library = liberty.read_liberty(liberty.write_library(results, corner))
     pin = library.one("cell", "INV_RA_X1").one("pin", "Y")
     assert float(pin.attributes["max_capacitance"]) == results["loads"][-1]
@@ -256,7 +256,8 @@ def test_transition_over_the_limit_at_the_first_load_fails(table):
     corner = typical_corner()
     results = synthetic_results(corner)
     inverter(results)["arcs"][0][table][-1][0] = results["slews"][-1] * 1.001
-    with pytest.raises(liberty.LibertyError, match="INV_RA_X1/Y: transition .* over max_transition"):
+    with pytest.raises(liberty.LibertyError,
+                       match=f"INV_RA_X1/Y from A, {table} at slew 5: transition .* over max_transition"):
         liberty.write_library(results, corner)
 
 
@@ -265,7 +266,7 @@ def test_last_transition_row_not_a_number_fails(value):
     corner = typical_corner()
     results = synthetic_results(corner)
     inverter(results)["arcs"][0]["fall_transition"][-1][1] = value
-    with pytest.raises(liberty.LibertyError, match="INV_RA_X1/Y from A, fall_transition at load 1"):
+    with pytest.raises(liberty.LibertyError, match="INV_RA_X1 A to Y, fall_transition at slew 5, load 1"):
         liberty.write_library(results, corner)
 
 

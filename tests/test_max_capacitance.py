@@ -24,7 +24,7 @@ LIBRARIES = ROOT / "build" / "lib"
 LOADS     = [1.0, 10.0, 100.0, 200.0]
 LIMIT     = 2.0
 FAST      = [0.4, 0.8, 1.2, 1.6]
-ABOVE     = [9.0, 9.5, 9.9, 12.0]      # rows above the last one, over the limit
+FIRST     = [0.3, 0.6, 0.9, 1.2]       # a faster row at a smaller slew
 
 # built library
 SIMULATED = {"INV_RA_X1": "Y", "XOR2_X1": "Y", "FA_X1": "S"}
@@ -37,8 +37,8 @@ CHECKS    = ("max slew", "max capacitance")
 
 def arc(last, table="rise_transition", other=FAST, input="A"):
     """Arc whose `table` ends in the row `last` and whose other table ends in `other`."""
-    tables = {"rise_transition": [ABOVE, other], "fall_transition": [ABOVE, other]}
-    tables[table] = [ABOVE, last]
+    tables = {"rise_transition": [FIRST, other], "fall_transition": [FIRST, other]}
+    tables[table] = [FIRST, last]
     return {"input": input, **tables}
 
 
@@ -73,8 +73,19 @@ def test_crossing_reads_the_written_digits():
 
 @pytest.mark.parametrize("first", [2.0001, 3.0])
 def test_over_at_the_first_load_fails(first):
-    with pytest.raises(liberty.LibertyError, match="CELL/Y: transition .* first load 1 fF is over"):
+    with pytest.raises(liberty.LibertyError,
+                       match="CELL/Y from A, rise_transition at slew 1: transition .* first load 1 fF is over"):
         crossing(arc([first, 2.5, 3.0, 4.0]))
+
+
+# A row of a smaller slew may be the slower one; every row is read.
+def test_slower_row_above_the_last_sets_the_crossing():
+    case = arc(FAST)
+    case["rise_transition"] = [[0.5, 1.0, 1.5, 2.5], FAST]
+    assert crossing(case) == pytest.approx(150.0)
+    case["rise_transition"] = [[2.5, 3.0, 3.5, 4.0], FAST]
+    with pytest.raises(liberty.LibertyError, match="at slew 0: transition 2.5 ns at the first load"):
+        crossing(case)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -83,13 +94,13 @@ def test_slower_arc_sets_the_crossing(order):
     assert crossing(*(arcs[index] for index in order)) == pytest.approx(100 + 100 / 3)
 
 
-# Each arc alone crosses at 150 fF. The largest of the two in each column
-# crosses earlier, and OpenSTA sees that largest one at either load.
+# Each arc alone crosses at 150 fF, and OpenSTA interpolates each arc on its
+# own, so together they still cross at 150 fF, where neither is over.
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_slowest_is_taken_column_by_column(order):
+def test_each_arc_is_interpolated_on_its_own(order):
     arcs = [arc([0.5, 1.0, 1.5, 2.5], input="A"), arc([0.6, 1.2, 1.8, 2.2], input="B")]
     assert [crossing(arcs[0]), crossing(arcs[1])] == pytest.approx([150.0, 150.0])
-    assert crossing(*(arcs[index] for index in order)) == pytest.approx(900 / 7)
+    assert crossing(*(arcs[index] for index in order)) == pytest.approx(150.0)
 
 
 @pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
@@ -102,8 +113,8 @@ def test_slower_edge_sets_the_crossing(table):
     lambda case: case.pop("fall_transition"),
     lambda case: case.update(fall_transition=None),
     lambda case: case.update(fall_transition=[]),
-    lambda case: case.update(fall_transition=[ABOVE, None]),
-    lambda case: case.update(fall_transition=[ABOVE, FAST[:3]]),
+    lambda case: case.update(fall_transition=[FIRST, None]),
+    lambda case: case.update(fall_transition=[FIRST, FAST[:3]]),
     lambda case: case["rise_transition"][1].__setitem__(2, None),
     lambda case: case["rise_transition"][1].__setitem__(2, "1.5"),
     lambda case: case["rise_transition"][1].__setitem__(2, float("nan")),
@@ -156,14 +167,17 @@ def interpolate(loads, row, load):
 
 
 def slowest_transition(library, pin, load, limit):
-    """Largest transition of any arc of `pin` at slew `limit` and `load`, its timing group and table."""
+    """Largest transition of any arc and slew of `pin` at `load`, its timing group, table, loads
+    and slew."""
     found = []
     for timing in pin.find("timing"):
         for kind in ("rise_transition", "fall_transition"):
             table = timing.one(kind)
-            assert liberty.table_index(library, table, "index_1")[-1] == limit
+            slews = liberty.table_index(library, table, "index_1")
+            assert slews[-1] == limit
             loads = liberty.table_index(library, table, "index_2")
-            found.append((interpolate(loads, liberty.table_values(table)[-1], load), timing, kind, loads))
+            for row, slew in zip(liberty.table_values(table), slews):
+                found.append((interpolate(loads, row, load), timing, kind, loads, slew))
     if not found:
         pytest.fail(f"pin {pin.names} has no timing group")
     return max(found, key=lambda item: item[0])
@@ -177,12 +191,10 @@ def test_simulated_transition_at_max_capacitance(tmp_path, cell_name, corner):
     output = SIMULATED[cell_name]
     pin = library.one("cell", cell_name).one("pin", output)
     load = float(pin.attributes["max_capacitance"])
-    table, timing, kind, loads = slowest_transition(library, pin, load, limit)
-    # Where two arcs swap places between the two loads, the largest of their
-    # own interpolations stays a little under the limit, never over it.
+    table, timing, kind, loads, slew = slowest_transition(library, pin, load, limit)
     assert table <= limit * (1 + 1e-5)
     if load < loads[-1]:
-        assert table == pytest.approx(limit, rel=1e-3)
+        assert table == pytest.approx(limit, rel=1e-5)
 
     # every side state of the slowest arc, the slowest one counts
     cell = CELLS[cell_name]
@@ -192,7 +204,7 @@ def test_simulated_transition_at_max_capacitance(tmp_path, cell_name, corner):
     assert len(plan) == 1, f"{cell_name} {related} to {output} when {when!r} is not one planned arc"
     netlist = extracted_netlist(cell_name)
     setup = ch.Setup(CORNERS[corner], cell, str(netlist), ch.read_ports(netlist, cell))
-    point = {0: ch.Point(limit, load, ch.settle_time(load))}
+    point = {0: ch.Point(slew, load, ch.settle_time(load))}
     direction = kind.split("_")[0]
     runner = Runner(tmp_path, 1)
     try:

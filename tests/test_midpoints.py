@@ -11,11 +11,12 @@ from simulation import CORNERS, ROOT, extracted_netlist
 from spl import characterise as ch
 from spl import midpoints
 from spl.cells import CELLS, LOGIC
-from spl.liberty import read_liberty, table_index, table_values
+from spl.liberty import numbers, read_liberty, table_values
 from spl.ngspice import Runner
 
-CHAR = ROOT / "build" / "char"
-LIB  = ROOT / "build" / "lib"
+CHAR   = ROOT / "build" / "char"
+RECORD = ROOT / "tests" / "cases" / "midpoints" / "worst.json"
+LIB    = ROOT / "build" / "lib"
 
 SLEWS = [0.1, 0.3]
 LOADS = [1.0, 11.0]
@@ -51,27 +52,64 @@ def test_bound_is_five_percent_or_ten_picoseconds():
     assert midpoints.bound(0.21) == pytest.approx(0.0105)
 
 
-def test_straight_table_has_no_bend():
-    slews, loads = [0.1, 0.5, 1.0], [1.0, 10.0, 100.0]
-    table = [[0.1 + 0.2 * slew + 0.004 * load for load in loads] for slew in slews]
-    assert all(midpoints.bend_score(slews, loads, table, row, column) == pytest.approx(0.0, abs=1e-9)
-               for row in range(2) for column in range(2))
+def study_row(cell, when, row, column, error, corner="typ_3p30V_25C"):
+    return {"corner": corner, "cell": cell, "input": "A", "output": "Y", "when": when, "row": row,
+            "column": column, "error_ns": error, "bound_ns": 0.010, "ok": abs(error) <= 0.010}
 
 
-def results_with(bent):
-    """Two one-arc cells' results; the arc of `bent` bends between the last two loads."""
-    slews, loads = [0.1, 0.5, 1.0], [1.0, 10.0, 100.0]
-    straight = [[0.1 + 0.2 * slew + 0.004 * load for load in loads] for slew in slews]
-    curved = [[0.1 + 0.2 * slew + (0.004 * load if load < 50 else 0.04 + 0.02 * load) for load in loads]
-              for slew in slews]
-    arcs = [{name: (curved if index == bent else straight) for name in midpoints.TIMING}
-            for index in range(2)]
-    return {"slews": slews, "loads": loads, "cells": {"X": {"arcs": arcs}}}
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_intervals_in_both_orders(order):
+    rows = [study_row("X", "B", 0, 0, 0.002), study_row("X", "B", 0, 0, -0.009),
+            study_row("X", "!B", 1, 2, 0.008), study_row("X", "B", 2, 2, 0.003),
+            study_row("Z", "", 0, 0, 0.011)]
+    worst = midpoints.worst_rows(rows[::order], 2)
+    assert [(item["cell"], item["when"], item["row"], item["column"], item["ratio"]) for item in worst] == [
+        ("X", "B", 0, 0, 0.9), ("X", "!B", 1, 2, 0.8), ("Z", "", 0, 0, 1.1)]
 
 
-@pytest.mark.parametrize("bent", [0, 1])
-def test_worst_interval_is_the_bent_one_in_both_orders(bent):
-    assert midpoints.worst_intervals(results_with(bent), "X", 1) == [(bent, 0, 1)]
+def record_case(tmp_path, **changes):
+    results = {"slews": SLEWS, "loads": LOADS,
+               "cells": {"INV_RA_X1": {"arcs": [{"input": "A", "output": "Y", "when": ""}]}}}
+    netlist = tmp_path / "{cell}.spice"
+    (tmp_path / "INV_RA_X1.spice").write_text(".subckt INV_RA_X1 A Y VDD VSS\n.ends\n")
+    rows = [study_row("INV_RA_X1", "", 0, 0, 0.004)]
+    path = tmp_path / "worst.json"
+    midpoints.write_record(path, rows, results, str(netlist), "run-x", 2)
+    record = json.loads(path.read_text())
+    record.update(changes)
+    path.write_text(json.dumps(record))
+    return path, results, str(netlist)
+
+
+def test_recorded_interval_is_read_back(tmp_path):
+    path, results, netlist = record_case(tmp_path)
+    assert midpoints.recorded_intervals(path, results, "typ_3p30V_25C", "INV_RA_X1", netlist) == [(0, 0, 0)]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"loads": [1.0, 12.0]}, "another grid"),
+    ({"slews": [0.1, 0.4]}, "another grid"),
+    ({"netlists": {"INV_RA_X1": "0" * 64}}, "INV_RA_X1 changed"),
+    ({"netlists": {}}, "INV_RA_X1 changed"),
+    ({"worst": []}, "names no interval"),
+    ({"worst": [{"corner": "typ_3p30V_25C", "cell": "INV_RA_X1", "input": "B", "output": "Y",
+                 "when": "", "row": 0, "column": 0}]}, "no arc B to Y"),
+])
+def test_stale_or_wrong_record_fails(tmp_path, changes, message):
+    path, results, netlist = record_case(tmp_path, **changes)
+    with pytest.raises(midpoints.MidpointError, match=message):
+        midpoints.recorded_intervals(path, results, "typ_3p30V_25C", "INV_RA_X1", netlist)
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    path, results, netlist = record_case(tmp_path)
+    for text in ('{"slews": [0.1,', '{"slews": [0.1, 0.3]}'):
+        path.write_text(text)
+        with pytest.raises(midpoints.MidpointError, match="cannot be read"):
+            midpoints.recorded_intervals(path, results, "typ_3p30V_25C", "INV_RA_X1", netlist)
+    path.unlink()
+    with pytest.raises(midpoints.MidpointError, match="missing"):
+        midpoints.recorded_intervals(path, results, "typ_3p30V_25C", "INV_RA_X1", netlist)
 
 
 def test_missing_or_garbled_results_fail(tmp_path):
@@ -90,19 +128,20 @@ def test_unknown_arc_fails():
 
 
 # ------------------------------------------------------------- simulation ---
-# The two intervals of each cell that bend most, by the table's own points,
-# are simulated at their centres against the written tables.
+# The two intervals of each cell and corner that came nearest the bound in the
+# last whole midpoint run (make midpoints) are simulated again at their
+# centres against the written tables.
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("cell_name", LOGIC)
 def test_worst_midpoints_within_bound(tmp_path, corner, cell_name):
     extracted_netlist(cell_name)
+    netlist = str(ROOT / "build" / "extracted" / "{cell}.spice")
     results = built_results(corner)
-    picks = midpoints.worst_intervals(results, cell_name, 2)
+    picks = midpoints.recorded_intervals(RECORD, results, corner, cell_name, netlist)
     runner = Runner(tmp_path, 1)
     try:
-        rows = midpoints.simulate(runner, CORNERS[corner], cell_name, str(ROOT / "build" / "extracted" / "{cell}.spice"),
-                                  results, picks)
+        rows = midpoints.simulate(runner, CORNERS[corner], cell_name, netlist, results, picks)
     finally:
         runner.close()
     assert len(rows) == 2 * 2 * len(picks)
@@ -119,7 +158,9 @@ def liberty_value(corner, cell_name, pin, related, when, group, table_name, slew
     for found in library.one("cell", cell_name).one("pin", pin).find(group):
         if found.attributes["related_pin"] == related and found.attributes.get("when", "") == when:
             table = found.one(table_name)
-            slews, loads = table_index(library, table, "index_1"), table_index(library, table, "index_2")
+            kind = "power_lut_template" if group == "internal_power" else "lu_table_template"
+            template = library.one(kind, table.names[0])
+            slews, loads = (numbers(template.complex[name][0][0]) for name in ("index_1", "index_2"))
             return table_values(table)[slews.index(slew)][loads.index(load)]
     raise AssertionError(f"{cell_name}/{pin} has no {group} from {related} when {when}")
 

@@ -42,7 +42,9 @@ The project needs a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/
 | `make check-pins` | counts the on-grid Via2 access points of every signal pin in the cell LEF (at least two a pin) and runs OpenROAD's `pin_access` on the routed block, again after each pin it stops at, until it reaches every remaining pin; prints every miss as `CELL PIN reason` and the count |
 | `make lvs-klayout` | runs the kit's KLayout LVS deck on every cell and on the merged block against their xschem netlists, and reads the comparison from each lvsdb, because the kit's runner exits 0 on a mismatch |
 | `make check-block` | simulates the routed netlist of the block `adder4` (a 4-bit ripple adder of FA_X1 with an overflow flag V and a borrow flag, and the reference adder of CMOS_FA_X1 with its overflow flag VC, on the same operands) with the cells' Verilog models over all 512 vectors, and four vectors in ngspice on the netlists that `signoff extract` writes, at the typical corner |
-| `make test` | runs everything CI runs: the build, the four checks above, the unit tests, `signoff run signoff/spl13hv.toml` and `make study` |
+| `make check-corners` | runs every logic cell's truth table on its extracted netlist with the kit's `mos_sf` and `mos_fs` models at 3.0 V, -40 C and 125 C: every single-input edge from every input state, 10 ns a state, 1 ns edges and 10 fF on each output; every output must lie within 10 % of its swing of the expected level at the end of each cycle (VDD, or the level that a pin's `levels` in `signoff/spl13hv.toml` give), and each miss is printed with the count |
+| `make keeper-margin` | widens each FA_X1 keeper in turn, in a copy of its extracted netlist at 1.00 um length, until FA_X1 stops evaluating at `mos_sf`, and prints the widest keeper that still works (a figure of the design review, not run in CI) |
+| `make test` | runs everything CI runs: the build, the five checks above, the unit tests, `signoff run signoff/spl13hv.toml` and `make study` |
 | `make power-bench` | writes the power testbench `benches/power.sp` from `spl/power.py`: every logic cell at loads of 1, 4 and 10 INV_RA_X1 inputs behind 100 um of Metal2, inputs toggling at exactly half of the 10 ns cycle boundaries (seed 20261220) with 1 ns edges, for 2 us; sign-off runs it at the typical corner and records `power_CELL_foN` |
 | `make study-benches` | writes the study's benches (`benches/sweep.sp`, `benches/chain_k*_*.sp`, `benches/adders.sp`) and their rows in the sign-off configuration (`signoff/study.toml`) from `study/benches.py`; sign-off runs them once, with the floor command `study/floor.py` |
 | `make study` | formats the study figures of the last `signoff run` (`build/signoff/spl13hv/spec/values.csv`) into `doc/study.rst`, with tables and plots in `build/study/`; it runs no simulation and stops where a figure is missing |
