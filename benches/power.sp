@@ -3,7 +3,7 @@ power of the spl13hv logic cells at random inputs
 * power.sp    Cell supply power at activity 0.5, 100 MHz
 * ------------------------------------------------------------------------------
 * Written by spl/power.py (seed 20261220); make power-bench rewrites it.
-* Each output is loaded by 1, 4 or 10 INV_RA_X1 inputs (4.0883 fF each, from
+* Each output is loaded by 1, 4 or 10 INV_RA_X1 inputs (4.08827 fF each, from
 * the typical Liberty) behind 100 um of Metal2 (16.91 fF). Inputs
 * toggle with chance 0.5 at each 10 ns cycle boundary, with 1 ns edges.
 
@@ -106,7 +106,7 @@ Cy_inv_ra_x1_fo4 y_inv_ra_x1_fo4 0 33.27f
 
 VDD_inv_ra_x1_fo10 vdd_inv_ra_x1_fo10 0 {vdd}
 Xinv_ra_x1_fo10 in_a y_inv_ra_x1_fo10 vdd_inv_ra_x1_fo10 vss INV_RA_X1
-Cy_inv_ra_x1_fo10 y_inv_ra_x1_fo10 0 57.8f
+Cy_inv_ra_x1_fo10 y_inv_ra_x1_fo10 0 57.79f
 
 VDD_xor2_x1_fo1 vdd_xor2_x1_fo1 0 {vdd}
 Xxor2_x1_fo1 in_a in_b y_xor2_x1_fo1 vdd_xor2_x1_fo1 vss XOR2_X1
@@ -118,7 +118,7 @@ Cy_xor2_x1_fo4 y_xor2_x1_fo4 0 33.27f
 
 VDD_xor2_x1_fo10 vdd_xor2_x1_fo10 0 {vdd}
 Xxor2_x1_fo10 in_a in_b y_xor2_x1_fo10 vdd_xor2_x1_fo10 vss XOR2_X1
-Cy_xor2_x1_fo10 y_xor2_x1_fo10 0 57.8f
+Cy_xor2_x1_fo10 y_xor2_x1_fo10 0 57.79f
 
 VDD_fa_x1_fo1 vdd_fa_x1_fo1 0 {vdd}
 Xfa_x1_fo1 in_a in_b in_ci s_fa_x1_fo1 co_fa_x1_fo1 vdd_fa_x1_fo1 vss FA_X1
@@ -132,8 +132,8 @@ Cco_fa_x1_fo4 co_fa_x1_fo4 0 33.27f
 
 VDD_fa_x1_fo10 vdd_fa_x1_fo10 0 {vdd}
 Xfa_x1_fo10 in_a in_b in_ci s_fa_x1_fo10 co_fa_x1_fo10 vdd_fa_x1_fo10 vss FA_X1
-Cs_fa_x1_fo10 s_fa_x1_fo10 0 57.8f
-Cco_fa_x1_fo10 co_fa_x1_fo10 0 57.8f
+Cs_fa_x1_fo10 s_fa_x1_fo10 0 57.79f
+Cco_fa_x1_fo10 co_fa_x1_fo10 0 57.79f
 
 VDD_cmos_xor2_x1_fo1 vdd_cmos_xor2_x1_fo1 0 {vdd}
 Xcmos_xor2_x1_fo1 in_a in_b y_cmos_xor2_x1_fo1 vdd_cmos_xor2_x1_fo1 vss CMOS_XOR2_X1
@@ -145,7 +145,7 @@ Cy_cmos_xor2_x1_fo4 y_cmos_xor2_x1_fo4 0 33.27f
 
 VDD_cmos_xor2_x1_fo10 vdd_cmos_xor2_x1_fo10 0 {vdd}
 Xcmos_xor2_x1_fo10 in_a in_b y_cmos_xor2_x1_fo10 vdd_cmos_xor2_x1_fo10 vss CMOS_XOR2_X1
-Cy_cmos_xor2_x1_fo10 y_cmos_xor2_x1_fo10 0 57.8f
+Cy_cmos_xor2_x1_fo10 y_cmos_xor2_x1_fo10 0 57.79f
 
 VDD_cmos_fa_x1_fo1 vdd_cmos_fa_x1_fo1 0 {vdd}
 Xcmos_fa_x1_fo1 in_a in_b in_ci s_cmos_fa_x1_fo1 co_cmos_fa_x1_fo1 vdd_cmos_fa_x1_fo1 vss CMOS_FA_X1
@@ -159,8 +159,8 @@ Cco_cmos_fa_x1_fo4 co_cmos_fa_x1_fo4 0 33.27f
 
 VDD_cmos_fa_x1_fo10 vdd_cmos_fa_x1_fo10 0 {vdd}
 Xcmos_fa_x1_fo10 in_a in_b in_ci s_cmos_fa_x1_fo10 co_cmos_fa_x1_fo10 vdd_cmos_fa_x1_fo10 vss CMOS_FA_X1
-Cs_cmos_fa_x1_fo10 s_cmos_fa_x1_fo10 0 57.8f
-Cco_cmos_fa_x1_fo10 co_cmos_fa_x1_fo10 0 57.8f
+Cs_cmos_fa_x1_fo10 s_cmos_fa_x1_fo10 0 57.79f
+Cco_cmos_fa_x1_fo10 co_cmos_fa_x1_fo10 0 57.79f
 
 * ----------------------------------------------------------- analysis ---
 

@@ -92,7 +92,7 @@ module CMOS_XOR2_X1 (A, B, Y);
     if (~B) (A => Y) = (0.342, 0.280);
     if (B) (A => Y) = (0.247, 0.152);
     if (~A) (B => Y) = (0.349, 0.283);
-    if (A) (B => Y) = (0.287, 0.144);
+    if (A) (B => Y) = (0.288, 0.144);
   endspecify
 endmodule
 `endcelldefine
@@ -111,11 +111,11 @@ module CMOS_FA_X1 (A, B, CI, S, CO);
   specify
     if (~B & ~CI) (A => S) = (0.382, 0.554);
     if (~B & CI) (A => S) = (0.654, 0.537);
-    if (B & ~CI) (A => S) = (0.633, 0.508);
+    if (B & ~CI) (A => S) = (0.634, 0.508);
     if (B & CI) (A => S) = (0.423, 0.446);
     if (~A & ~CI) (B => S) = (0.367, 0.547);
     if (~A & CI) (B => S) = (0.685, 0.560);
-    if (A & ~CI) (B => S) = (0.625, 0.533);
+    if (A & ~CI) (B => S) = (0.626, 0.533);
     if (A & CI) (B => S) = (0.435, 0.419);
     if (~A & ~B) (CI => S) = (0.352, 0.526);
     if (~A & B) (CI => S) = (0.655, 0.576);
@@ -126,7 +126,7 @@ module CMOS_FA_X1 (A, B, CI, S, CO);
     if (~A & CI) (B => CO) = (0.380, 0.480);
     if (A & ~CI) (B => CO) = (0.394, 0.412);
     if (~A & B) (CI => CO) = (0.389, 0.450);
-    if (A & ~B) (CI => CO) = (0.391, 0.427);
+    if (A & ~B) (CI => CO) = (0.391, 0.428);
   endspecify
 endmodule
 `endcelldefine
