@@ -15,7 +15,9 @@ template and under the same rule table, and the CMOS outputs have the drive of
 the SPL output inverter (doc/template.rst, section 6). Every figure is at the
 typical corner, typ_3p30V_25C.
 
-The figures come from commit 8666bf0 and its ``signoff run``. Area is sign-off's ``CELL.area_um2``.
+The figures come from commit 8834a65, the first with the Liberty of the
+6 by 7 grid, its ``signoff run`` and ``python -m spl.compare``. Area is
+sign-off's ``CELL.area_um2``.
 Input capacitance is the largest pin capacitance in
 ``lib/spl13hv_typ_3p30V_25C.lib``. Delay is the slowest ``cell_rise`` or
 ``cell_fall`` of any arc and ``when`` in the same file, interpolated at a
@@ -35,9 +37,9 @@ The cells measured as follows.
 ================  ========  ==========  =========  ==========================
 cell              area um2  input fF    delay ns   power uW, fanout 1, 4, 10
 ================  ========  ==========  =========  ==========================
-FA_X1             64.51     6.13        0.817      52.3, 59.7, 74.3
-CMOS_FA_X1        56.45     15.67       0.603      28.0, 35.0, 48.8
-XOR2_X1           28.22     5.93        0.390      18.0, 21.2, 27.7
+FA_X1             64.51     6.13        0.823      52.3, 59.7, 74.3
+CMOS_FA_X1        56.45     15.68       0.606      28.0, 35.0, 48.8
+XOR2_X1           28.22     5.93        0.393      18.0, 21.2, 27.7
 CMOS_XOR2_X1      42.34     12.53       0.274      21.3, 24.3, 30.3
 sg13g2_xor2_1     14.52     5.75        0.193      not measured
 kit adder         47.17     8.53        0.405      not measured
@@ -74,7 +76,7 @@ ratio               full adder   XOR          paper, full adder
 ==================  ===========  ===========  ======================================
 area                1.14         0.67         0.68 (276.04 against 405.72 um2)
 input capacitance   0.39         0.47         not given
-delay               1.36         1.42         slightly above 1 at 3.3 V
+delay               1.36         1.43         slightly above 1 at 3.3 V
 power, fanout 1     1.87         0.84         about 0.5 at every load
 power, fanout 4     1.71         0.87         about 0.5 at every load
 power, fanout 10    1.52         0.92         about 0.5 at every load

@@ -657,11 +657,27 @@ it.
      - 2.0
      - about 68
      - 60
+   * - ``make check-corners``
+     - input edges times devices of each logic cell
+     - 0.7
+     - 2
+     - 3
+   * - driven-input power bench
+     - the power deck, one instance a logic cell at fanout 4 with an
+       INV_RA_X1 on each input
+     - not built
+     - 5
+     - 5
    * - total
      -
      - 4.8
-     - 110 to 117
+     - 117 to 124
      - 120
+
+The lines of ``make check-corners`` and of the driven-input power bench were
+added by the fourth review. Their "now" figures are from that issue, whose
+section 11.3 also gives the characterisation time of the grid that replaced
+the one below.
 
 The grid is therefore set to 5 slews (0.05, 0.2, 0.5, 1.0 and 4.0 ns) by
 5 loads (1 fF and 1, 4, 10 and 20 INV_RA_X1 inputs behind 100 um of Metal2),
@@ -1397,3 +1413,194 @@ about 277 s serially (the third review's figure) to 108 s on 8 cores. The
 characterisation and in the unit step, where eight workers share the
 machine. The power deck stays one serial deck of 15 instances, and
 sign-off's ``spec`` took 344 s on 8 cores and 588 s on 2.
+
+11. Fourth review: Liberty tables
+=================================
+
+11.1 Findings
+-------------
+
+The fourth review ran a deck of its own on the extracted XOR2_X1, FA_X1 and
+CMOS_FA_X1, with every ``when`` state at both corners, and agreed with the
+Liberty within 2 % or 2 ps at six points an arc. Its findings were in how the
+tables are made. Each repair below names its failing case and its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 34 30
+
+   * - No.
+     - Failing case
+     - Change
+     - Covered by
+   * - 1
+     - FA_X1 at slow_3p00V_125C, 0.05 ns and 1 fF. ``fall_power`` A to S
+       when !B & !CI read 290.9 fJ and ``cell_rise`` A to S when B & !CI
+       871.6 ps, against 302.5 fJ and 14 ps more with a longer window. The
+       window after the ramp was 1.56 ns, and only the outputs were checked.
+       The pass node SN takes 2.8 ns after the edge to come within 1 % of
+       its level, so the second edge started from a node still moving and
+       the tail of the last window was cut off.
+     - A window has ended only once every node of the cell, internal ones
+       included, lies within 1 % of the supply of its DC level in the new
+       input state. The DC levels come from the static run. Nodes that no
+       channel with more than half the supply of gate drive ties to a rail
+       or an input are left out and listed in the results, because they
+       drift only with leakage. They are stack nodes of the references, 3
+       of CMOS_XOR2_X1 and 10 of CMOS_FA_X1, each in some input states, and
+       none of an SPL cell. The first
+       window is 3.5 ns plus 0.04 ns/fF after the ramp, and a point that
+       misses runs again with four times that, at most twice. The two
+       points now read 302.4 fJ and 885.8 ps.
+     - ``tests/test_midpoints.py``: both points against a second simulation
+       with ten times the window, within 1 %. ``tests/test_characterise.py``:
+       an internal node 32 mV and 34 mV from its level after each edge,
+       a missing node level, the longer window of a rerun, floating and held
+       stack nodes in both device orders, gate drive just under and over
+       half the supply, a floating output, and garbled device lines.
+   * - 2
+     - XOR2_X1 A to Y when !B at 2.5 ns and 10 fF, interpolated between
+       1 and 4 ns and between 1 and 21 fF: ``cell_rise`` 35 ps (40 %) and,
+       when B, ``fall_transition`` 46 ps (10 %) off ngspice.
+     - ``max_transition`` is 2 ns. The grid has the slews 0.05, 0.2, 0.5,
+       1.0, 1.5 and 2.0 ns and the loads 1, 5, 10, 21, 42, 84 and 210 fF,
+       one grid for every table. ``make midpoints`` simulates the centre of
+       every interval of every arc at both corners and compares it with the
+       bilinear interpolation of the written tables (section 11.2).
+     - ``make midpoints`` writes the two worst intervals of each cell and
+       corner to ``tests/cases/midpoints/worst.json``, and
+       ``test_worst_midpoints_within_bound`` simulates them again. The
+       record must match the grid and each extracted netlist, or the test
+       fails. Tests of the interpolation by hand, points outside the table,
+       the bound at 0.19 and 0.21 ns, the worst intervals in both orders,
+       and stale, missing and garbled records.
+   * - 3
+     - Every output declared ``max_capacitance`` 420.01 fF, but its
+       transition passed the 4 ns ``default_max_transition`` at about
+       393 fF (typical) and 247 fF (slow), so OpenSTA reported a slew
+       violation on a load that the library allowed.
+     - ``max_capacitance`` is, for each output and corner, the least load
+       at which any rise or fall transition of any arc and slew row of the
+       written tables reaches ``max_transition``, interpolated between two
+       loads as OpenSTA reads them. It is 193.6 to 199.4 fF at
+       typ_3p30V_25C and 117.4 to 124.7 fF at slow_3p00V_125C.
+     - ``tests/test_max_capacitance.py``: crossings by hand, at grid loads
+       and beyond the last, over at the first load, two arcs, edges and rows
+       in both orders, twelve garbled tables. INV_RA_X1, XOR2_X1 and FA_X1
+       simulated at the written value at both corners, within 5 % or 10 ps
+       of 2 ns. OpenSTA 3.1.0 reports no slew or capacitance violation at
+       0.98 times the value and one at 1.02 times, for INV_RA_X1 and FA_X1
+       at both corners.
+   * - 4
+     - No run covered the keeper fight where NMOS is slow and PMOS fast.
+     - ``make check-corners`` runs every single-input edge from every input
+       state of every logic cell on its extracted netlist with ``mos_sf``
+       and ``mos_fs`` at 3.0 V, -40 C and 125 C, 10 ns a state and 10 fF a
+       output, and needs every output within 10 % of its swing of the
+       expected level at the end of each cycle. It runs in CI with the other
+       own checks, and it finds no miss (5 cells, 4 conditions, 264 edges).
+       ``make keeper-margin`` widens each FA_X1 keeper in turn at 1.00 um
+       length: FA_X1 still evaluates at ``mos_sf`` with 2.325 um and fails
+       at 2.330 um, at -40 C, for each of its three keepers. The drawn
+       keepers are 0.30 um wide, so the margin is 7.75 times the width.
+     - ``tests/test_check_corners.py``: outputs 9 % and 11 % off, misses in
+       both orders, truncated and garbled output, missing netlist, unknown
+       condition, pin levels from the configuration, the bisection of the
+       keeper search. The fault ``keeper_widened.patch`` puts MPK2 of FA_X1
+       at 2.50 um in its schematic and layout, in two more fingers for which
+       the cell grows from 32 to 39 sites, and ``make check-corners``
+       must print its S miss at ``sf_3p00V_m40C`` (``faults`` check of
+       ``signoff run``).
+
+The review also recorded three findings that need no change.
+
+* Rise and fall pin capacitance are equal by construction, because the
+  charge is taken from steady state to steady state. The values are
+  conservative.
+* When A switches with B equal to CI, the CO of FA_X1 pulses towards the
+  other rail for 0.26 ns at 1 fF. The energy of that pulse is booked to the
+  arc A to S.
+* The supply current of CMOS_FA_X1 100 ns after an edge is still falling
+  (178 to 647 pA, against 0.5 pA at DC), because its stack nodes float. The
+  same nodes are the ones that the settling check leaves out.
+
+11.2 Grid and midpoint runs
+---------------------------
+
+The grid was chosen from two whole midpoint runs, each of which simulates
+the centre of every interval of every arc of every logic cell, with the
+slowest side state of the arc's ``when``, and compares the four timing
+tables with their bilinear interpolation. The bound is 5 % of the simulated
+value or 10 ps, whichever is larger, and the ratio below is the worst error
+over its bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 12 12 26
+
+   * - Grid
+     - Run
+     - Values a corner
+     - Worst ratio, typical and slow
+     - Worst value
+   * - 6 slews by 8 loads (147 fF as well)
+     - commit 4872703, ``python -m spl.midpoints`` on its own
+       characterisation
+     - 6,300
+     - 0.69 and 0.55
+     - FA_X1 A to CO when B & !CI, ``fall_transition``
+   * - 6 slews by 7 loads, as built
+     - commit 89f3e44, ``make midpoints``, run
+       ``build/midpoints/run-20261221-063624-s9g77b0d``
+     - 5,400
+     - 0.69 and 0.55
+     - the same arc, +7.4 ps against 10.7 ps at 0.35 ns and 15.5 fF
+       (typical), +11.1 ps against 20.2 ps at 1.75 ns and 15.5 fF (slow)
+
+No value of either run was over its bound. Before 147 fF was dropped, the
+table value there was compared with the interpolation between 84 and
+210 fF, which is the centre of the merged interval: the worst ratio was
+0.50 (typical) and 0.43 (slow). The same test kept the other points. It
+gave 0.71 and 0.48 for 1.5 ns, 0.58 and 0.82 for 5 fF, and 1.52 and 1.60
+for 0.2 ns. In the grid as built, the worst ratio of each cell is the
+following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Cell
+     - typ_3p30V_25C
+     - slow_3p00V_125C
+     - Table and place of the worst value
+   * - INV_RA_X1
+     - 0.56
+     - 0.40
+     - ``fall_transition``, 7.5 fF
+   * - XOR2_X1
+     - 0.55
+     - 0.44
+     - ``fall_transition``, 3 fF
+   * - FA_X1
+     - 0.69
+     - 0.55
+     - ``fall_transition``, 15.5 fF
+   * - CMOS_XOR2_X1
+     - 0.60
+     - 0.55
+     - ``cell_fall`` and ``fall_transition``, 3 to 31.5 fF
+   * - CMOS_FA_X1
+     - 0.47
+     - 0.51
+     - ``cell_rise`` and ``fall_transition``, 3 fF
+
+The worst intervals sit at the small loads, where the intrinsic delay of the
+output stage gives way to the load. A first test chose the intervals to
+simulate by the bend of the table through a neighbouring point. Against the
+whole run it picked the last load interval of every cell, which ranked as
+low as 315th, so the unit test now simulates the recorded worst intervals
+instead.
+
+The Verilog specify delays moved from the second load of the old grid
+(21.0 fF, one INV_RA_X1 input behind 100 um of Metal2) to the load 21 fF of
+the new one, named by value.

@@ -16,19 +16,10 @@ CASES = Path(__file__).parent / "cases" / "static"
 
 CELL        = "INV_RA_X1"
 XOR         = "XOR2_X1"
-BENCH_CELLS = (CELL, XOR)
 PASS_LOAD   = "1n"
 RATIO_LOW   = 0.75
 RATIO_HIGH  = 1.33
 CLEAN_SHARE = 0.01     # clean figure at most this share of the bound
-
-
-
-def bound_pa(cell):
-    return next(row["max"] for row in LIMIT_TABLE["spec"] if row["name"] == f"static_{cell}")
-
-
-BOUND_PA = bound_pa(CELL)
 
 ADDER       = "FA_X1"
 ADDER_NODES = ("xn", "sn", "con")     # restoring inputs, each with its own keeper
@@ -245,7 +236,7 @@ def test_devices_refused(case, finder):
 def test_clean_cell(corner, cell, tmp_path):
     current = run_bench(tmp_path, CORNERS[corner], extracted_netlist(cell), cell)
     print(f"{corner}: {cell} clean {current:.4g} pA")
-    assert 0 <= current <= CLEAN_SHARE * bound_pa(cell)
+    assert 0 <= current <= CLEAN_SHARE * bound(cell)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -265,7 +256,7 @@ def test_xor2_missing_keeper(corner, tmp_path):
     keeperless.write_text(without_keeper(extracted_netlist(XOR).read_text()))
     bench = run_bench(tmp_path / "bench", CORNERS[corner], keeperless, XOR)
     print(f"{corner}: {XOR} without keeper, bench {bench:.4g} pA")
-    assert bench > bound_pa(XOR)
+    assert bench > bound(XOR)
 
 # -------------------------------------------------------------- full adder ---
 
