@@ -46,7 +46,7 @@ RETRIES          = 2
 
 # A channel counts as on in a DC state where its gate drive exceeds half the
 # supply. Nodes that no on channel ties to a rail or an input only drift with
-# leakage (the stack nodes of CMOS_FA_X1), so they are left out of the check.
+# leakage (stack nodes of the CMOS references), so they are left out.
 ON_SHARE         = 0.5
 
 # ngspice's error control does not shorten the step at a fast output edge
@@ -134,14 +134,14 @@ def read_devices(netlist, cell):
     for words in lines:
         if words[0][0].lower() not in "xm":
             continue
-        models = [word for word in words[1:] if "=" not in word]
-        if len(models) < 5:
+        fields = [word for word in words[1:] if "=" not in word]
+        if len(fields) < 5:
             raise CharError(f"{path}: device {words[0]} has no drain, gate, source, bulk and model")
-        model = models[4].lower()
+        model = fields[4].lower()
         kind = "n" if "nmos" in model else "p" if "pmos" in model else None
         if kind is None:
-            raise CharError(f"{path}: device {words[0]} is a {models[4]}, not a MOS device")
-        devices.append(Device(words[0], *models[:3], kind))
+            raise CharError(f"{path}: device {words[0]} is a {fields[4]}, not a MOS device")
+        devices.append(Device(words[0], *fields[:3], kind))
     if not devices:
         raise CharError(f"{path}: .subckt {cell.name} holds no MOS device")
     return devices

@@ -15,11 +15,9 @@ from spl.corners import CornerError, corner_by_name
 from spl.functions import when_text
 from spl.ngspice import Runner, SpiceError, worker_count
 
-TIMING       = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SHARE        = 0.05      # of the simulated value
 FLOOR_NS     = 0.010
-EDGE_TABLES  = {1: {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")},
-                2: {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}}
+EDGE_TABLES  = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
 class MidpointError(Exception):
@@ -177,7 +175,7 @@ def simulate(runner, corner, cell_name, netlist, results, picks):
             found = {tag: simulated[(arc["input"], tag)][(row, column)][(edge, arc["output"])]
                      for tag in members}
             worst = found[slowest({tag: value["delay"] for tag, value in found.items()})]
-            delay_name, slew_name = EDGE_TABLES[edge][worst["edge"]]
+            delay_name, slew_name = EDGE_TABLES[worst["edge"]]
             for name, value in ((delay_name, worst["delay"]), (slew_name, worst["slew"])):
                 table = bilinear(slews, loads, arc[name], slew, load)
                 rows.append({"cell": cell_name, "corner": corner["name"], "input": arc["input"],
