@@ -1604,3 +1604,59 @@ instead.
 The Verilog specify delays moved from the second load of the old grid
 (21.0 fF, one INV_RA_X1 input behind 100 um of Metal2) to the load 21 fF of
 the new one, named by value.
+
+11.4 Weaknesses left open
+-------------------------
+
+The repairs left the weaknesses below, each found while they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 56 40
+
+   * - No.
+     - Weakness
+     - Where it stands
+   * - 1
+     - The finer grid costs 33 % more characterisation time with five
+       cells (section 11.3). Scaled by device-sweeps to the first release
+       (1,184 against 791 now), characterisation alone would take about
+       88 core-minutes on 8 workers, against a line of 30 in the budget of
+       section 6.3, and the release would pass 120 core-minutes.
+     - Open. Tables with their own index points, or fewer slew rows for the
+       cells whose tables are straight, are the next step before the cells
+       of steps 5 and 6 join. The midpoint runs show room: no cell comes
+       nearer than 0.69 of its bound.
+   * - 2
+     - A node counts as held where a channel with more than half the supply
+       of gate drive ties it to a rail or an input. A node held only by a
+       weaker path would be left out of the settling check. The check also
+       compares with the DC level of the new input state, which a cell with
+       two stable states would not reach.
+     - No node of INV_RA_X1, XOR2_X1 or FA_X1 is left out in any state; the
+       results list the nodes left out.
+   * - 3
+     - The midpoint runs compare the delay and transition tables only, not
+       the energy tables, and only the recorded worst two intervals of each
+       cell and corner run in CI.
+     - ``make midpoints`` runs every interval (10,800 values, about 10
+       minutes on 8 cores). The unit test fails when a cell or the grid
+       has changed since the record was written.
+   * - 4
+     - ``make check-corners`` judges an output within 10 % of its swing on
+       both sides of the expected level, where sign-off reads an output's
+       ``levels`` as the highest 0 and the lowest 1. Level expressions know
+       only ``vdd``.
+     - A VDDL level or cell fails with an error until step 6 adds it.
+   * - 5
+     - The keeper search reads single-line device statements, refuses a
+       keeper of several fingers, and assumes that a wider keeper never
+       passes again. The widened-keeper fault grows FA_X1 by seven sites,
+       and only ``make cells`` and ``make check-corners`` run on it.
+     - Section 11.1, finding 4.
+   * - 6
+     - The simulated check of ``max_capacitance`` accepts 5 % or 10 ps of
+       the transition, which allows a few percent of error in the load.
+       The OpenSTA cases at 0.98 and 1.02 times show that the Liberty
+       agrees with itself.
+     - ``tests/test_max_capacitance.py``.

@@ -18,8 +18,8 @@ NAMES = [f"{kind}{edge}_{what}_0" for edge in (1, 2)
 
 def test_measures_read_back():
     values = ngspice.parse_measures(POINT, NAMES)
-    assert values["d1_y_0"] == pytest.approx(1.518390e-10)
-    assert values["q2_in_0"] == pytest.approx(1.34736e-14)
+    assert values["d1_y_0"] == pytest.approx(1.998729e-10)
+    assert values["q2_in_0"] == pytest.approx(1.21979e-14)
 
 
 def test_truncated_output_fails():
@@ -30,7 +30,7 @@ def test_truncated_output_fails():
 @pytest.mark.parametrize("word", ["garbage", "nan", "inf", "1.5e-10x", "-"])
 def test_garbled_value_fails(word):
     with pytest.raises(ngspice.SpiceError, match="d1_y_0"):
-        ngspice.parse_measures(POINT.replace("1.518390e-10", word), NAMES)
+        ngspice.parse_measures(POINT.replace("1.998729e-10", word), NAMES)
 
 
 def test_repeated_value_fails():
