@@ -1605,6 +1605,65 @@ The Verilog specify delays moved from the second load of the old grid
 (21.0 fF, one INV_RA_X1 input behind 100 um of Metal2) to the load 21 fF of
 the new one, named by value.
 
+11.3 Characterisation and CI time
+---------------------------------
+
+``.ci/run`` was run on clean clones with an empty HOME, at commit 9a23314 on
+the machine's 8 cores and at commit 2134908 (the same code, with a test
+repaired) under ``taskset -c 0,1``. The figures before the repair are those
+of section 10.4. Each corner now runs 1,419 transients in 38 ngspice runs,
+against 858 before, and no point needed a longer window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Step
+     - 8 cores, before
+     - 8 cores, after
+     - 2 cores, before
+     - 2 cores, after
+   * - liberty, wall (s)
+     - 314.4
+     - 484.8
+     - 828.6
+     - @LIB2W@
+   * - liberty, CPU (core-minutes)
+     - 32.7
+     - 53.1
+     - 27.3
+     - @LIB2C@
+   * - checks, wall (s), with ``make check-corners``
+     - 62.6
+     - 72.2
+     - 67.4
+     - @CHK2W@
+   * - unit, wall (s)
+     - 107.5
+     - 130.4
+     - 269.3
+     - @UNIT2W@
+   * - signoff, wall (s), with five faults
+     - 414.4
+     - 428.3
+     - 652.8
+     - @SIGN2W@
+   * - whole run, wall (s)
+     - 964
+     - 1183
+     - 1886
+     - @ALL2W@
+   * - whole run, CPU (core-minutes)
+     - 65.4
+     - 93.1
+     - 57.3
+     - @ALL2C@
+
+``make check-corners`` took 7.1 s on 8 workers (44.7 s of ngspice time).
+On 8 cores the unit step of the 8-core run had 712 tests, six of which
+failed on a case file that the repair had written again; the test was
+repaired in commit 2134908, and the 2-core run has all of them passing.
+
 11.4 Weaknesses left open
 -------------------------
 
@@ -1618,11 +1677,12 @@ The repairs left the weaknesses below, each found while they were made.
      - Weakness
      - Where it stands
    * - 1
-     - The finer grid costs 33 % more characterisation time with five
-       cells (section 11.3). Scaled by device-sweeps to the first release
-       (1,184 against 791 now), characterisation alone would take about
-       88 core-minutes on 8 workers, against a line of 30 in the budget of
-       section 6.3, and the release would pass 120 core-minutes.
+     - The finer grid and the longer windows cost 62 % more
+       characterisation time with five cells (section 11.3). Scaled by
+       device-sweeps to the first release (1,184 against 791 now),
+       characterisation alone would take about 80 core-minutes on 8
+       cores, against a line of 30 in the budget of section 6.3, and the
+       release would pass 120 core-minutes.
      - Open. Tables with their own index points, or fewer slew rows for the
        cells whose tables are straight, are the next step before the cells
        of steps 5 and 6 join. The midpoint runs show room: no cell comes
