@@ -1609,7 +1609,7 @@ the new one, named by value.
 ---------------------------------
 
 ``.ci/run`` was run on clean clones with an empty HOME, at commit 9a23314 on
-the machine's 8 cores and at commit 2134908 (the same code, with a test
+the machine's 8 cores and at commit 2134908 (the same code, with names, comments and a test
 repaired) under ``taskset -c 0,1``. The figures before the repair are those
 of section 10.4. Each corner now runs 1,419 transients in 38 ngspice runs,
 against 858 before, and no point needed a longer window.
@@ -1627,42 +1627,44 @@ against 858 before, and no point needed a longer window.
      - 314.4
      - 484.8
      - 828.6
-     - @LIB2W@
+     - 1637.3
    * - liberty, CPU (core-minutes)
      - 32.7
      - 53.1
      - 27.3
-     - @LIB2C@
+     - 54.0
    * - checks, wall (s), with ``make check-corners``
      - 62.6
      - 72.2
      - 67.4
-     - @CHK2W@
+     - 82.5
    * - unit, wall (s)
      - 107.5
      - 130.4
      - 269.3
-     - @UNIT2W@
+     - 333.5
    * - signoff, wall (s), with five faults
      - 414.4
      - 428.3
      - 652.8
-     - @SIGN2W@
+     - 767.1
    * - whole run, wall (s)
      - 964
      - 1183
      - 1886
-     - @ALL2W@
+     - 2885
    * - whole run, CPU (core-minutes)
      - 65.4
      - 93.1
      - 57.3
-     - @ALL2C@
+     - 89.5
 
-``make check-corners`` took 7.1 s on 8 workers (44.7 s of ngspice time).
-On 8 cores the unit step of the 8-core run had 712 tests, six of which
-failed on a case file that the repair had written again; the test was
-repaired in commit 2134908, and the 2-core run has all of them passing.
+The 2-core run took 48.1 minutes, inside the specification's 60, and the
+liberty step is now more than half of it. ``make check-corners`` took 7.1 s
+on 8 workers and 15.3 s on 2. The unit step holds 712 tests. In the 8-core
+run six of them failed, on a case file that the repair had written again;
+the test was repaired in commit 2134908, and all 712 passed in the 2-core
+run.
 
 11.4 Weaknesses left open
 -------------------------
