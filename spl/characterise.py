@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from spl import cells as cell_list
+from spl import rule_check
 from spl.arcs import ArcError, output_edges, plan_arcs, slowest, states
 from spl.corners import CornerError, corner_by_name, corners, supply_level, typical_corner
 from spl.functions import FunctionError, when_text
@@ -64,15 +65,6 @@ class CharError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Device:
-    name:   str
-    drain:  str
-    gate:   str
-    source: str
-    kind:   str      # n or p
-
-
 # ----------------------------------------------------------------- set-up ---
 
 def wire_ff():
@@ -108,40 +100,39 @@ def read_ports(netlist, cell):
 
 
 def read_devices(netlist, cell):
-    """MOS devices of the cell's .subckt, continuation lines joined."""
+    """MOS devices of the cell's .subckt, read as the rule check reads them.
+
+    Extracted netlists also hold wiring capacitors, so only X and M lines
+    inside the cell's .subckt are read.
+    """
     path = Path(netlist)
     if not path.is_file():
         raise CharError(f"netlist {path} is missing")
     lines, inside = [], False
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt":
+        if words[0].startswith("+") and lines and inside:
+            lines[-1][1].extend(word for word in [words[0][1:]] + words[1:] if word)
+        elif words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == cell.name
-            continue
-        if words[0].lower() == ".ends":
+        elif words[0].lower() == ".ends":
             inside = False
-            continue
-        if not inside:
-            continue
-        if words[0].startswith("+") and lines:
-            lines[-1] += [word for word in [words[0][1:]] + words[1:] if word]
-        else:
-            lines.append(words)
+        elif inside:
+            lines.append((number, words))
 
     devices = []
-    for words in lines:
+    for number, words in lines:
         if words[0][0].lower() not in "xm":
             continue
-        fields = [word for word in words[1:] if "=" not in word]
-        if len(fields) < 5:
-            raise CharError(f"{path}: device {words[0]} has no drain, gate, source, bulk and model")
-        model = fields[4].lower()
-        kind = "n" if "nmos" in model else "p" if "pmos" in model else None
-        if kind is None:
-            raise CharError(f"{path}: device {words[0]} is a {fields[4]}, not a MOS device")
-        devices.append(Device(words[0], *fields[:3], kind))
+        try:
+            device = rule_check.read_device(words, number, path)
+        except rule_check.RuleError as error:
+            raise CharError(str(error)) from None
+        if device.kind is None:
+            raise CharError(f"{path}: line {number}: {device.name} is a {device.model}, not a MOS device")
+        devices.append(device)
     if not devices:
         raise CharError(f"{path}: .subckt {cell.name} holds no MOS device")
     return devices
@@ -158,7 +149,7 @@ def held_nodes(devices, levels, driven, vdd):
 
     for device in devices:
         gate, ends = levels[device.gate], (levels[device.drain], levels[device.source])
-        drive = gate - min(ends) if device.kind == "n" else max(ends) - gate
+        drive = gate - min(ends) if device.kind == "nmos" else max(ends) - gate
         if drive > ON_SHARE * vdd:
             parent[root(device.drain)] = root(device.source)
     anchors = {root(node) for node in driven}
@@ -447,7 +438,6 @@ def _point_result(setup, pin, side, edges, index, point, values, steady, finals)
         window = ((second - first) if edge == 1 else (end - second)) * 1e-9
         names = [f"d{edge}_{output}_{index}" for output in switching]
         names += [f"s{edge}_{output}_{index}" for output in switching]
-        names += [f"v{edge}_{output}_{index}" for output in switching]
         names += [f"q{edge}_{supply}_{index}" for supply, level in setup.supplies().items() if level]
         reads = {output: f"v{edge}_{output}_{index}" for output in setup.cell.outputs
                  if output in switching or output in finals[edge]}

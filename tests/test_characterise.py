@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from spl import characterise as ch
-from spl import ngspice
+from spl import ngspice, rule_check, rules
 from spl.arcs import Arc
 from spl.cells import CELLS, Cell
 from spl.corners import typical_corner
@@ -23,6 +23,8 @@ NETLIST = CASES / "INV_RA_X1.spice"
 POINT   = (CASES / "point.out").read_text()
 STATIC  = (CASES / "static.out").read_text()
 LEAKAGE = {"!A": 1.0, "A": 2.0}
+NMOS    = rules.NMOS_MODEL
+PMOS    = rules.PMOS_MODEL
 FINALS  = {"!A": {"AN": 3.3, "X": 0.0, "Y": 3.3}, "A": {"AN": 0.0, "X": 3.3, "Y": 0.0}}
 STEADY  = {"leakage": LEAKAGE, "finals": FINALS}
 
@@ -120,10 +122,14 @@ def test_longer_window_on_a_miss():
 
 # ------------------------------------------------------------ held nodes ---
 
-def stack(gates):
+def device(name, drain, gate, source, model):
+    return rule_check.Device(name, drain, gate, source, "VSS", model, 0.6, 0.45, 1, 0)
+
+
+def stack():
     """Y pulled low through N1 and N2 in series, and high through P1."""
-    return [ch.Device("N1", "Y", "G1", "M", "n"), ch.Device("N2", "M", "G2", "VSS", "n"),
-            ch.Device("P1", "Y", "G1", "VDD", "p")]
+    return [device("N1", "Y", "G1", "M", NMOS), device("N2", "M", "G2", "VSS", NMOS),
+            device("P1", "Y", "G1", "VDD", PMOS)]
 
 
 @pytest.mark.parametrize("levels, held", [
@@ -135,13 +141,13 @@ def stack(gates):
 def test_floating_stack_node_is_left_out(levels, held):
     levels = {**levels, "VDD": 3.3, "VSS": 0.0}
     driven = {"VDD", "VSS", "G1", "G2"}
-    found = ch.held_nodes(stack(None), levels, driven, 3.3) - driven
+    found = ch.held_nodes(stack(), levels, driven, 3.3) - driven
     assert found == held
-    assert ch.held_nodes(list(reversed(stack(None))), levels, driven, 3.3) - driven == held
+    assert ch.held_nodes(list(reversed(stack())), levels, driven, 3.3) - driven == held
 
 
 def test_gate_drive_just_past_half_the_supply_turns_a_channel_on():
-    devices = [ch.Device("N1", "Y", "G", "VSS", "n")]
+    devices = [device("N1", "Y", "G", "VSS", NMOS)]
     base = {"Y": 1.0, "VSS": 0.0, "VDD": 3.3}
     assert ch.held_nodes(devices, {**base, "G": 1.66}, {"VSS", "G"}, 3.3) >= {"Y"}
     assert "Y" not in ch.held_nodes(devices, {**base, "G": 1.64}, {"VSS", "G"}, 3.3)
@@ -150,14 +156,16 @@ def test_gate_drive_just_past_half_the_supply_turns_a_channel_on():
 def test_devices_of_the_case_netlist():
     devices = ch.read_devices(NETLIST, CELLS["INV_RA_X1"])
     assert len(devices) == 7
-    assert ch.Device("XMPK", "X", "Y", "VDD", "p") in devices
+    keeper = next(found for found in devices if found.name == "XMPK")
+    assert (keeper.drain, keeper.gate, keeper.source, keeper.kind) == ("X", "Y", "VDD", "pmos")
     assert inverter_setup().internal == ["AN", "X"]
 
 
 @pytest.mark.parametrize("line, message", [
     ("XMN2 Y X VSS VSS sg13_hv_nmos w=0.80u l=0.45u", None),
-    ("XMN2 Y X VSS sg13_hv_nmos w=0.80u", "no drain"),
-    ("XMN2 Y X VSS VSS sg13_hv_diode w=0.80u", "not a MOS"),
+    ("XMN2 Y X VSS sg13_hv_nmos w=0.80u l=0.45u", "XMN2 has 3 nodes, not 4"),
+    ("XMN2 Y X VSS VSS sg13_hv_nmos w=0.80u", "XMN2 has no l"),
+    ("XMN2 Y X VSS VSS sg13_hv_diode w=0.80u l=0.45u", "not a MOS"),
 ])
 def test_garbled_device_line_fails(tmp_path, line, message):
     netlist = tmp_path / "INV_RA_X1.spice"
