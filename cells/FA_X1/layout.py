@@ -100,9 +100,9 @@ def build():
 
     # ------------------------------------------------------------ devices ---
     # NMOS: VSS MN5 P | BN MN3 VSS MN1 AN | BN MNX2 XN MNX1 BB MN4 VSS MN6 PN |
-    #       CN MN7 VSS MN8 CB MNS1 SN MNS2 CN MNC1 CON MNC2 AN | CO MN10 VSS MN9 S
+    #       CN MN7 VSS | P MNS1 SN MNS2 PN | CN MNC1 CON MNC2 AN | CO MN10 VSS MN9 S
     # PMOS: VDD MP5 P | BN MP3 VDD MP1 AN | VDD MPK1 XN  BB MP4 VDD MP6 PN |
-    #       CN MP7 VDD MP8 CB  SN MPK2 VDD MPK3 CON | CO MP10 VDD MP9 S
+    #       CN MP7 VDD | SN MPK2 VDD MPK3 CON | CO MP10 VDD MP9 S
 
     mn5 = cell.nmos(0.135, 0.80)
     mn3 = cell.nmos(1.475, 0.60)
@@ -112,12 +112,11 @@ def build():
     mn4 = cell.after(mnx1, 0.60)
     mn6 = cell.after(mn4, 0.60)
     mn7 = cell.nmos(7.58, 0.60)
-    mn8 = cell.after(mn7, 0.60)
-    mns1 = cell.after(mn8, 0.60)
+    mns1 = cell.nmos(8.92, 0.60)
     mns2 = cell.after(mns1, 0.60)
-    mnc1 = cell.after(mns2, 0.60)
+    mnc1 = cell.nmos(11.09, 0.60)
     mnc2 = cell.after(mnc1, 0.60)
-    mn10 = cell.nmos(13.07, 0.80)
+    mn10 = cell.nmos(13.26, 0.80)
     mn9 = cell.after(mn10, 0.80)
 
     mp5 = cell.pmos(0.135, 1.00)
@@ -127,10 +126,9 @@ def build():
     mp4 = cell.pmos(5.485, 0.80)
     mp6 = cell.after(mp4, 0.80)
     mp7 = cell.pmos(7.58, 0.80)
-    mp8 = cell.after(mp7, 0.80)
-    mpk2 = cell.pmos(9.65, R.KEEPER_W, l=1.00)
+    mpk2 = cell.pmos(9.84, R.KEEPER_W, l=1.00)
     mpk3 = cell.after(mpk2, R.KEEPER_W, l=1.00)
-    mp10 = cell.pmos(13.12, 1.00)
+    mp10 = cell.pmos(13.31, 1.00)
     mp9 = cell.after(mp10, 1.00)
 
     # ------------------------------------------------------------- rails ---
@@ -150,7 +148,6 @@ def build():
     s_bn = route.stripe(mn4, mp4)
     s_p = route.stripe(mn6, mp6)
     s_ci = route.stripe(mn7, mp7)
-    s_cn = route.stripe(mn8, mp8)
     s_con = route.stripe(mn10, mp10)
     s_sn = route.stripe(mn9, mp9)
 
@@ -163,8 +160,8 @@ def build():
     route.lane(3, s_xn - 0.13, x + PAD)
 
     # ----------------------------------------------------------------- P ---
-    # Lane 1 runs from MN5's drain to the carry pass gate. MPK1 takes P from
-    # lane 6 under the keeper.
+    # Lane 1 runs from MN5's drain past the sum's P source to the carry pass
+    # gate. MPK1 takes P from lane 6 under the keeper.
 
     x = route.jumper(2, [ROW_N_WIDE, LANE[1], ROW_P], flat=[LANE[1]])
     route.stub(mn5.right, x, ROW_N_WIDE)
@@ -175,12 +172,12 @@ def build():
     cell.m1(mn5.right - WIRE / 2, ROW_N_WIDE - PAD, x + PAD, LANE[1] + 0.105)
 
     route.contact(s_p, 1)
-    route.rise(mns1, 1)
-    route.rise(mnc1, 1)
+    route.column(mns1.left, mns1.top, LANE[1])
+    x_c1 = route.rise(mnc1, 1)
     x_k1 = route.jumper(10, [LANE[1], LANE[6]], flat=[LANE[1], LANE[6]])
     route.drop(mpk1, mpk1.gate[1] - 0.15)
     route.lane(6, mpk1.gate[1] - 0.28, x_k1 + PAD)
-    route.lane(1, x - PAD, centre(mnc1) + 0.13)
+    route.lane(1, x - PAD, x_c1 + 0.13)
 
     # ----------------------------------------------------------------- B ---
 
@@ -224,36 +221,34 @@ def build():
     route.stub(mp4.left, x, ROW_P)
 
     # ---------------------------------------------------------------- PN ---
+    # Lane 2 takes PN to the carry pass gate; the sum's PN source joins it
+    # through a jumper, because lane 1 carries P above that drain.
 
     x = route.jumper(14, [ROW_N, LANE[2], ROW_P], flat=[LANE[2]])
     route.stub(mn6.right, x, ROW_N)
     route.stub(mp6.right, x, ROW_P)
-    route.rise(mns2, 2)
-    x_nc2 = route.rise(mnc2, 2)
-    route.lane(2, x - PAD, x_nc2 + 0.13)
+    x_source = route.jumper(22, [ROW_N, LANE[2]], flat=[LANE[2]])
+    route.stub(mns2.right, x_source, ROW_N)
+    x_c2 = route.rise(mnc2, 2)
+    route.lane(2, x - PAD, x_c2 + 0.13)
 
     # ---------------------------------------------------------------- CN ---
 
     x = route.jumper(16, [ROW_N, LANE[3], ROW_P], flat=[LANE[3]])
     route.stub(mn7.left, x, ROW_N)
     route.stub(mp7.left, x, ROW_P)
-    route.contact(s_cn, 3)
-    x_middle = route.jumper(22, [ROW_N, LANE[3]], flat=[LANE[3]])
-    route.stub(mns2.right, x_middle, ROW_N)
-    route.lane(3, x - PAD, x_middle + PAD)
+    route.rise(mns2, 3)
+    x_source = route.jumper(23, [ROW_N, LANE[3]], flat=[LANE[3]])
+    route.stub(mnc1.left, x_source, ROW_N)
+    route.lane(3, x - PAD, x_source + PAD)
 
     # ---------------------------------------------------------------- CI ---
 
     route.contact(s_ci, 4)
     route.via(T.pin_x(17), LANE[4])
-    route.lane(4, s_ci - 0.13, T.pin_x(17) + PAD)
+    x_s1 = route.rise(mns1, 4)
+    route.lane(4, s_ci - 0.13, x_s1 + 0.13)
     cell.pin("CI", 17, PIN_LOW, PIN_HIGH)
-
-    # ---------------------------------------------------------------- CB ---
-
-    x = route.jumper(19, [ROW_N, ROW_P])
-    route.stub(mn8.right, x, ROW_N)
-    route.stub(mp8.right, x, ROW_P)
 
     # ---------------------------------------------------------------- SN ---
 
@@ -264,7 +259,8 @@ def build():
     route.lane(4, x - PAD, s_sn + 0.13)
 
     # ----------------------------------------------------------------- S ---
-    # The output pin joins the two drains, and lane 3 returns S to MPK2.
+    # The output pin joins the two drains, and lane 3 returns S to MPK2
+    # through a jumper past the end of CN.
 
     x_pin = T.pin_x(30)
     route.via(x_pin, ROW_N_WIDE, flat=False)
@@ -273,7 +269,7 @@ def build():
     route.stub(mn9.right, x_pin, ROW_N_WIDE)
     route.stub(mp9.right, x_pin, ROW_P)
     cell.pin("S", 30, ROW_N_WIDE - PAD, ROW_P + PAD)
-    x = route.jumper(23, [LANE[3], LANE[6]], flat=[LANE[3], LANE[6]])
+    x = route.jumper(24, [LANE[3], LANE[6]], flat=[LANE[3], LANE[6]])
     route.lane(3, x - PAD, x_pin + PAD)
     x_k2 = mpk2.gate[1] - 0.25
     route.drop(mpk2, x_k2)
@@ -288,7 +284,7 @@ def build():
     x = route.jumper(25, [LANE[1], ROW_KEEPER], flat=[LANE[1]])
     route.stub(mpk3.right, x, ROW_KEEPER)
     cell.m1(x_con - WIRE / 2, LANE[1] - 0.105, x + PAD, LANE[1] + WIRE / 2)
-    x_step = 12.87
+    x_step = 12.92
     route.lane(1, x_con - WIRE / 2, x_step + WIRE / 2)
     route.column(x_step, LANE[1], LANE[2])
     route.contact(s_con, 2)
@@ -298,16 +294,15 @@ def build():
     # The output pin joins the two drains, and lane 6 takes CO from MP10's
     # drain to MPK3.
 
-    x_pin = T.pin_x(27)
+    x_pin = T.pin_x(28)
     route.via(x_pin, ROW_N_WIDE, flat=False)
     route.via(x_pin, ROW_P, flat=False)
     route.stub(mn10.left, x_pin, ROW_N_WIDE)
     route.stub(mp10.left, x_pin, ROW_P)
-    cell.pin("CO", 27, ROW_N_WIDE - PAD, ROW_P + PAD)
-    x_k3 = mpk3.gate[0] + 0.53
+    cell.pin("CO", 28, ROW_N_WIDE - PAD, ROW_P + PAD)
+    x_k3 = 12.30
     route.drop(mpk3, x_k3)
-    route.lane(6, x_k3 - 0.13, mp10.left)
-    cell.m1(x_pin - 0.105, LANE[6] - WIRE / 2, mp10.left + WIRE / 2, ROW_P)
+    route.lane(6, x_k3 - 0.13, mp10.left + WIRE / 2)
 
     return cell
 
