@@ -22,6 +22,7 @@ PAIRS    = [("FA_X1", "CMOS_FA_X1"), ("XOR2_X1", "CMOS_XOR2_X1")]
 SLEW_NS  = 0.2
 LOAD_FF  = 10.0
 FANOUT   = 4
+BENCHES  = ("power_driven", "power")   # longest first
 
 # ratios of section 4 of the SPL paper, SPL full adder over the standard cell
 PAPER    = {"area": 276.04 / 405.72, "power": 0.5}
@@ -163,10 +164,12 @@ def cell_figures(library, cell_name):
 
 # ----------------------------------------------------------------- power ---
 
-def powers(path=VALUES):
-    """Power figures of the power bench from sign-off's values table, in uW.
+def powers(path=VALUES, bench="power"):
+    """Power figures of one power bench from sign-off's values table, in uW.
 
-    Each power row must stand once, at its one corner.
+    Each power row must stand once, at its one corner. The rows of the
+    driven bench begin with the ideal bench's prefix too, so the longest
+    matching bench name decides.
     """
     try:
         table = read_values(path)
@@ -174,12 +177,15 @@ def powers(path=VALUES):
         raise CompareError(str(error)) from None
     found = {}
     for (row, _, _), value in table.items():
-        if row.startswith("power_"):
-            if row[len("power_"):] in found:
-                raise CompareError(f"{path}: {row} appears twice")
-            found[row[len("power_"):]] = value
+        owner = next((name for name in BENCHES if row.startswith(f"{name}_")), None)
+        if owner != bench:
+            continue
+        key = row[len(bench) + 1:]
+        if key in found:
+            raise CompareError(f"{path}: {row} appears twice")
+        found[key] = value
     if not found:
-        raise CompareError(f"{path} holds no power figure")
+        raise CompareError(f"{path} holds no {bench} figure")
     return found
 
 
@@ -196,16 +202,18 @@ def read(path):
 
 
 def table(liberty=LIBERTY, kit=KIT_LIB, values=VALUES):
-    library, kit_library, power = read(liberty), read(kit), powers(values)
+    library, kit_library = read(liberty), read(kit)
+    power = {bench: powers(values, bench) for bench in BENCHES}
     rows = []
     for spl_cell, cmos_cell in PAIRS:
         figures = {}
         for name in (spl_cell, cmos_cell):
             figures[name] = cell_figures(library, name)
             key = f"{name}_fo{FANOUT}"
-            if key not in power:
-                raise CompareError(f"no power figure {key}")
-            figures[name]["power"] = power[key]
+            for bench, column in (("power", "power"), ("power_driven", "driven")):
+                if key not in power[bench]:
+                    raise CompareError(f"no {bench} figure {key}")
+                figures[name][column] = power[bench][key]
         rows.append((spl_cell, cmos_cell, figures))
     return rows, cell_figures(kit_library, KIT_CELL), context_adder(kit_library)
 
@@ -219,20 +227,21 @@ def main(argv=None):
     except CompareError as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
-    print(f"{'cell':14s} {'area um2':>9s} {'cap fF':>7s} {'delay ns':>9s} {'power uW':>9s}  slowest arc")
+    print(f"{'cell':14s} {'area um2':>9s} {'cap fF':>7s} {'delay ns':>9s} {'power uW':>9s} {'driven uW':>9s}"
+          "  slowest arc")
     for spl_cell, cmos_cell, figures in rows:
         for name in (spl_cell, cmos_cell):
             item = figures[name]
             print(f"{name:14s} {item['area']:9.2f} {item['capacitance']:7.2f} {item['delay']:9.3f} "
-                  f"{item['power']:9.2f}  {item['arc']}")
+                  f"{item['power']:9.2f} {item['driven']:9.2f}  {item['arc']}")
         ratio = {key: figures[spl_cell][key] / figures[cmos_cell][key]
-                 for key in ("area", "capacitance", "delay", "power")}
+                 for key in ("area", "capacitance", "delay", "power", "driven")}
         print(f"{'ratio':14s} {ratio['area']:9.2f} {ratio['capacitance']:7.2f} {ratio['delay']:9.2f} "
-              f"{ratio['power']:9.2f}")
+              f"{ratio['power']:9.2f} {ratio['driven']:9.2f}")
     print(f"{KIT_CELL:14s} {kit['area']:9.2f} {kit['capacitance']:7.2f} {kit['delay']:9.3f} "
-          f"{'-':>9s}  {kit['arc']} (1.2 V, context)")
+          f"{'-':>9s} {'-':>9s}  {kit['arc']} (1.2 V, context)")
     print(f"{'kit adder':14s} {adder['area']:9.2f} {adder['capacitance']:7.2f} {adder['delay']:9.3f} "
-          f"{'-':>9s}  {adder['arc']} (1.2 V, context: 2 {KIT_CELL} and {KIT_MUX}, upper bound)")
+          f"{'-':>9s} {'-':>9s}  {adder['arc']} (1.2 V, context: 2 {KIT_CELL} and {KIT_MUX}, upper bound)")
     return 0
 
 

@@ -87,8 +87,17 @@ HEADER = "row,where,value,unit,netlist\n"
 def test_power_rows_read(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(HEADER + "power_FA_X1_fo4,typ_3p30V_25C,57.9,uW,layout\n"
+                    "power_driven_FA_X1_fo4,typ_3p30V_25C,83.1,uW,layout\n"
                     "static_FA_X1,typ_3p30V_25C,7.1,pA,layout\n")
     assert compare.powers(path) == {"FA_X1_fo4": 57.9}
+    assert compare.powers(path, "power_driven") == {"FA_X1_fo4": 83.1}
+
+
+def test_driven_rows_alone_hold_no_ideal_figure(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "power_driven_FA_X1_fo4,typ_3p30V_25C,83.1,uW,layout\n")
+    with pytest.raises(CompareError, match="holds no power figure"):
+        compare.powers(path)
 
 
 @pytest.mark.parametrize("body, message", [
@@ -106,6 +115,43 @@ def test_bad_power_rows_fail(tmp_path, body, message):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(CompareError, match="is missing"):
         compare.powers(tmp_path / "absent.csv")
+
+
+# FA_X1 and XOR2_X1 at half the driven power of their references, and at
+# 0.25 and 4 times their ideal power, so that swapped columns show
+POWERS = {"FA_X1": (10.0, 40.0), "CMOS_FA_X1": (40.0, 80.0),
+          "XOR2_X1": (20.0, 30.0), "CMOS_XOR2_X1": (5.0, 60.0)}
+
+
+def values_file(tmp_path, skip=None):
+    lines = [HEADER]
+    for cell, (ideal, driven) in POWERS.items():
+        for bench, value in (("power", ideal), ("power_driven", driven)):
+            if (bench, cell) != skip:
+                lines.append(f"{bench}_{cell}_fo4,typ_3p30V_25C,{value},uW,layout\n")
+    path = tmp_path / "values.csv"
+    path.write_text("".join(lines))
+    return path
+
+
+def test_table_prints_driven_power_and_ratio(tmp_path, capsys):
+    assert compare.main(["--values", str(values_file(tmp_path))]) == 0
+    lines = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert lines[0][7:11] == ["power", "uW", "driven", "uW"]
+    named = {line[0]: line for line in lines}
+    assert named["FA_X1"][4:6] == ["10.00", "40.00"]
+    assert named["CMOS_XOR2_X1"][4:6] == ["5.00", "60.00"]
+    ratios = [line[4:6] for line in lines if line[0] == "ratio"]
+    assert ratios == [["0.25", "0.50"], ["4.00", "0.50"]]
+
+
+@pytest.mark.parametrize("skip, message", [
+    (("power_driven", "CMOS_FA_X1"), "no power_driven figure CMOS_FA_X1_fo4"),
+    (("power", "XOR2_X1"), "no power figure XOR2_X1_fo4"),
+])
+def test_table_without_a_power_row_fails(tmp_path, capsys, skip, message):
+    assert compare.main(["--values", str(values_file(tmp_path, skip))]) == 1
+    assert message in capsys.readouterr().err
 
 
 # --------------------------------------------------------- context adder ---

@@ -63,6 +63,70 @@ def test_deck_holds_every_cell_at_every_load():
     assert len(re.findall(r"^X\S+ ", text, re.M)) == len(cells) * len(power.FANOUTS)
 
 
+# ------------------------------------------------------------ driven deck ---
+
+def levels_at_mid_cycle(text, node):
+    """Logic level of a pwl source at the middle of every cycle."""
+    match = re.search(rf"^V\S+ {node} 0 pwl\((.*?)\)", text, re.M | re.S)
+    words = match.group(1).replace("\n+", " ").split()
+    points = [(float(time.rstrip("n")), 0 if level == "0" else 1) for time, level in zip(words[::2], words[1::2])]
+    found = []
+    for cycle in range(power.CYCLES):
+        middle = (cycle + 0.5) * power.PERIOD_NS
+        found.append([level for time, level in points if time <= middle][-1])
+    return found
+
+
+def test_driven_inputs_are_the_complement_of_the_ideal_ones():
+    cells = [cell_list.CELLS[name] for name in cell_list.LOGIC]
+    ideal, driven = power.deck(cells, 4.0), power.driven_deck(cells, 4.0)
+    for pin in INPUTS:
+        sequence = levels_at_mid_cycle(ideal, f"in_{pin.lower()}")
+        assert sequence == power.stimulus([pin])[pin]
+        assert levels_at_mid_cycle(driven, f"in_{pin.lower()}_n") == power.complement(sequence)
+
+
+def test_driven_deck_drives_every_pin_from_the_cell_supply():
+    cells = [cell_list.CELLS[name] for name in cell_list.LOGIC]
+    text = power.driven_deck(cells, 4.0)
+    drivers = re.findall(r"^Xdrive_\S+ (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M)
+    assert len(drivers) == sum(len(cell.inputs) for cell in cells)
+    for cell in cells:
+        name = f"{cell.name}_fo{power.DRIVEN_FANOUT}".lower()
+        ports = re.search(rf"^X{name} (.*) {cell.name}$", text, re.M).group(1).split()
+        own = [(source, output) for source, output, supply, ground, model in drivers
+               if supply == f"vdd_{name}" and ground == "vss" and model == power.DRIVER]
+        assert own == [(f"in_{pin.lower()}_n", port) for pin, port in zip(cell.inputs, ports)]
+        assert len(re.findall(rf"^V\S+ vdd_{name} ", text, re.M)) == 1
+        assert f'echo "{cell.name}_fo{power.DRIVEN_FANOUT} = $&p_{name}"' in text
+
+
+def test_driver_ports_follow_the_cell_list():
+    driver = cell_list.CELLS[power.DRIVER]
+    assert (driver.inputs, list(driver.outputs), driver.supplies) == (("A",), ["Y"], ("VDD", "VSS"))
+
+
+def test_driven_loads_are_those_of_fanout_4():
+    cells = [cell_list.CELLS[name] for name in cell_list.LOGIC]
+    ideal = re.findall(r"^(C\S+_fo4) \S+ 0 (\S+)$", power.deck(cells, 4.0), re.M)
+    driven = re.findall(r"^(C\S+) \S+ 0 (\S+)$", power.driven_deck(cells, 4.0), re.M)
+    assert driven == ideal and len(driven) == sum(len(cell.outputs) for cell in cells)
+
+
+@pytest.mark.parametrize("bench, title", [("power", "power of"), ("power_driven", "driven-input power of")])
+def test_each_bench_is_written(tmp_path, bench, title):
+    out = tmp_path / f"{bench}.sp"
+    assert power.main(["--bench", bench, "--out", str(out)]) == 0
+    assert out.read_text().startswith(title)
+
+
+def test_bench_without_liberty_is_not_written(tmp_path):
+    out = tmp_path / "power_driven.sp"
+    assert power.main(["--bench", "power_driven", "--liberty", str(tmp_path / "absent.lib"),
+                       "--out", str(out)]) == 1
+    assert not out.exists()
+
+
 def test_port_order_follows_the_schematic():
     for name in cell_list.LOGIC:
         cell = cell_list.CELLS[name]

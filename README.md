@@ -46,10 +46,10 @@ The project needs a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/
 | `make midpoints` | simulates the centre of every interval of every arc's delay and transition tables at both corners and compares it with the bilinear interpolation of the Liberty (5 % or 10 ps), and records the two worst intervals of each cell and corner in `tests/cases/midpoints/worst.json`, which the unit tests simulate again; it must be run again whenever a cell or the grid changes (about 10 minutes on 8 cores, not run in CI) |
 | `make keeper-margin` | widens each FA_X1 keeper in turn, in a copy of its extracted netlist at 1.00 um length, until FA_X1 stops evaluating at `mos_sf`, and prints the widest keeper that still works (a figure of the design review, not run in CI) |
 | `make test` | runs everything CI runs: the build, the five checks above, the unit tests, `signoff run signoff/spl13hv.toml` and `make study` |
-| `make power-bench` | writes the power testbench `benches/power.sp` from `spl/power.py`: every logic cell at loads of 1, 4 and 10 INV_RA_X1 inputs behind 100 um of Metal2, inputs toggling at exactly half of the 10 ns cycle boundaries (seed 20261220) with 1 ns edges, for 2 us; sign-off runs it at the typical corner and records `power_CELL_foN` |
+| `make power-bench` | writes the power testbenches `benches/power.sp` and `benches/power_driven.sp` from `spl/power.py`. The first has every logic cell at loads of 1, 4 and 10 INV_RA_X1 inputs behind 100 um of Metal2, inputs toggling at exactly half of the 10 ns cycle boundaries (seed 20261220) with 1 ns edges, for 2 us. The second has every logic cell at the fanout 4 load with each input pin driven by an INV_RA_X1 of its own from the complemented stimulus, so that heavier pins cost their driver power too, and measures cell and drivers on one supply. Sign-off runs both at the typical corner and records `power_CELL_foN` and `power_driven_CELL_fo4` |
 | `make study-benches` | writes the study's benches (`benches/sweep.sp`, `benches/chain_k*_*.sp`, `benches/adders.sp`) and their rows in the sign-off configuration (`signoff/study.toml`) from `study/benches.py`; sign-off runs them once, with the floor command `study/floor.py` |
 | `make study` | formats the study figures of the last `signoff run` (`build/signoff/spl13hv/spec/values.csv`) into `doc/study.rst`, with tables and plots in `build/study/`; it runs no simulation and stops where a figure is missing |
-| `python -m spl.compare` | prints the comparison of FA_X1 and XOR2_X1 with the CMOS references (area, largest input capacitance, slowest delay at 0.2 ns and 10 fF from the typical Liberty, power at fanout 4 from the last `signoff run`), with the kit's `sg13g2_xor2_1` and a kit full adder of two `sg13g2_xor2_1` and an `sg13g2_mux2_1` at 1.2 V as context |
+| `python -m spl.compare` | prints the comparison of FA_X1 and XOR2_X1 with the CMOS references (area, largest input capacitance, slowest delay at 0.2 ns and 10 fF from the typical Liberty, power at fanout 4 with ideal and with driven inputs from the last `signoff run`, and the SPL over CMOS ratio of each), with the kit's `sg13g2_xor2_1` and a kit full adder of two `sg13g2_xor2_1` and an `sg13g2_mux2_1` at 1.2 V as context |
 | `make views` | copies the built LEF, Liberty and Verilog over the committed copies in `lef/`, `lib/` and `verilog/`, and the built power and study benches over `benches/` and `signoff/study.toml` |
 
 `.ci/run` runs `make test`, prints the wall and CPU time of each step (`cells`, `liberty`, `block`, `checks`, `unit`, `signoff`, `study`) and of the whole run, and the open items of `signoff/pending`. Each characterisation works in a run folder of its own under `build/char`, with a folder for each worker inside it, so two characterisations started at once do not share decks or logs. The kit's LVS deck cannot compare a cell without devices, and it leaves the bulk nets of a tapless cell floating. `make lvs-klayout` therefore compares every cell in a short row beside a TAP, with the labels of the cell under test only, and the block flat at transistor level. Transistors of the xschem netlists are written as `M` lines for the deck, as the kit symbols' own LVS format does. The library is signed off only where the last line of `signoff run` reads `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failed item is on the pending list, and the library is then not signed off.
