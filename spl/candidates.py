@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import os
 import re
 import subprocess
 import sys
@@ -16,17 +17,18 @@ from spl import rule_check
 from spl.characterise import characterise_corner
 from spl.check_corners import check as check_corners, conditions, read_levels, report
 from spl.corners import typical_corner
-from spl.ngspice import END_MARK, MODELS, Runner, SpiceError, parse_measures, worker_count
+from spl.ngspice import END_MARK, MODELS, PDK_ROOT, Runner, SpiceError, parse_measures, worker_count
 
 ROOT       = Path(__file__).resolve().parents[1]
 FOLDER     = ROOT / "cells" / "FA_X1" / "candidates"
-XSCHEM_RC  = "{pdk}/ihp-sg13g2/libs.tech/xschem/xschemrc"
+XSCHEM_RC  = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
 CELL       = "FA_X1"
 
 WIRING     = 0.64      # wiring over device capacitance of each node, extracted FA_X1 of step 3
 SLEW_NS    = 0.2
 LOAD_FF    = 10.0
 FANOUT     = 4
+BITS       = 4         # the block's ripple adder
 MIN_W      = 0.30
 
 # -------------------------------------------------------------- candidates ---
@@ -48,6 +50,9 @@ CANDIDATES = {
     "cisum":            ("cisum", {}),
     "cisum_ab_min":     ("cisum", minimum(("1", "3", "4"))),
     "cisum_an_bn_min":  ("cisum", minimum(("1", "3"))),
+    "cisum_p_strong":   ("cisum", {"MP5": 1.36}),
+    "cisum_pn_strong":  ("cisum", {"MP5": 1.36, "MP6": 1.00, "MN6": 0.80}),
+    "cisum_p_strong_ab_min": ("cisum", {"MP5": 1.36, **minimum(("1", "3", "4"))}),
     "cisum_abp_min":    ("cisum", minimum(("1", "3", "4", "5", "6"))),
     "bdd":              ("bdd", {}),
     "bdd_ab_min":       ("bdd", minimum(("1", "3"))),
@@ -71,12 +76,14 @@ class CandidateError(Exception):
 
 # ---------------------------------------------------------------- netlists ---
 
-def xschem_netlist(schematic, folder, pdk_root):
+def xschem_netlist(schematic, folder):
+    """xschem exits 1 without a netlist where HOME has no .xschem folder."""
     folder.mkdir(parents=True, exist_ok=True)
+    (Path(os.environ.get("HOME") or "/") / ".xschem").mkdir(exist_ok=True)
     name = schematic.stem
     out = folder / f"{name}.spice"
     out.unlink(missing_ok=True)
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", XSCHEM_RC.format(pdk=pdk_root),
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEM_RC),
                "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(folder), "-N", out.name,
                str(schematic)]
     subprocess.run(command, capture_output=True, text=True)
@@ -87,6 +94,7 @@ def xschem_netlist(schematic, folder, pdk_root):
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$")
 WIDTH  = re.compile(r"\bw=([0-9.]+)u\b")
+MICRONS = re.compile(r"^([0-9]*\.?[0-9]+)u$")
 
 
 def sized(text, widths):
@@ -120,11 +128,10 @@ def devices(text):
         if not match:
             raise CandidateError(f"device line not understood: {line}")
         parameters = dict(word.split("=", 1) for word in match.group(7).split() if "=" in word)
-        try:
-            width = float(parameters["w"].rstrip("u"))
-            length = float(parameters["l"].rstrip("u"))
-        except (KeyError, ValueError):
-            raise CandidateError(f"device line without w and l in um: {line}") from None
+        sizes = [MICRONS.match(parameters.get(name, "")) for name in ("w", "l")]
+        if not all(sizes):
+            raise CandidateError(f"device line without w and l in um: {line}")
+        width, length = (float(size.group(1)) for size in sizes)
         found.append((match.group(1)[1:], match.group(2), match.group(3), match.group(4),
                       match.group(6), width, length))
     if not found:
@@ -198,22 +205,22 @@ def with_wiring(text, nodes, ratio=WIRING):
 
 # ---------------------------------------------------------------- benches ---
 
-def power_run(runner, corner, netlist):
-    """Supply power of the candidate at fanouts 1, 4 and 10 of the power bench, uW."""
+def power_run(runner, corner, netlist, fanouts=power.FANOUTS):
+    """Supply power of the candidate at the fanouts of the power bench, uW."""
     cell = cell_list.CELLS[CELL]
-    text = power.deck([cell], power.inverter_ff())
+    text = power.deck([cell], power.inverter_ff(), fanouts=fanouts)
     title, _, body = text.partition("\n")
     body = body.replace(".endc", f"echo {END_MARK}\n.endc")
     header = [title, f".lib {MODELS} mos_{corner['process']}", f".temp {corner['temp']}",
               f".param vdd={corner['vdd']}", f".include {Path(netlist).resolve()}"]
     output = runner.run(corner["name"], f"power_{Path(netlist).parent.name}",
                         "\n".join(header) + "\n" + body, 1)
-    names = [f"{CELL}_fo{fanout}" for fanout in power.FANOUTS]
+    names = [f"{CELL}_fo{fanout}" for fanout in fanouts]
     values = parse_measures(output, names)
     missing = [name for name in names if name.lower() not in values]
     if missing:
         raise CandidateError(f"power run printed no {' '.join(missing)}")
-    return {fanout: values[f"{CELL}_fo{fanout}".lower()] for fanout in power.FANOUTS}
+    return {fanout: values[f"{CELL}_fo{fanout}".lower()] for fanout in fanouts}
 
 
 def delays(runner, corner, netlist):
@@ -249,14 +256,26 @@ def area_um2(found):
     return sum(width * length for *_, width, length in found)
 
 
-def choose(rows, reference):
-    """The admitted candidate of least fo4 power whose CI to CO delay is no
-    worse than the reference's, area breaking a tie."""
+def ripple_ns(delays, bits=BITS):
+    """Delay of a ripple adder of FA_X1: the first bit's slowest A or B to CO,
+    CI to CO through the middle bits, and the last bit's CI to S."""
+    def slowest(arc):
+        return max(delays[f"{arc} rise"], delays[f"{arc} fall"])
+    first = max(slowest("A->CO"), slowest("B->CO"))
+    return first + (bits - 2) * slowest("CI->CO") + slowest("CI->S")
+
+
+def choose(rows, reference, ripple=True):
+    """The admitted candidate of least fo4 power whose CI to CO delay, and with
+    `ripple` the delay of the block's ripple adder, are no worse than the
+    reference's, area breaking a tie."""
     if reference not in rows:
         raise CandidateError(f"no reference {reference}")
-    limit = rows[reference]["ci_co_ns"]
+    bounds = [("ci_co_ns", rows[reference]["ci_co_ns"])]
+    if ripple:
+        bounds.append(("ripple_ns", rows[reference]["ripple_ns"]))
     admitted = [name for name, row in rows.items()
-                if not row["rules"] and not row["corners"] and row["ci_co_ns"] <= limit]
+                if not row["rules"] and not row["corners"] and all(row[key] <= limit for key, limit in bounds)]
     if not admitted:
         raise CandidateError("no candidate is admitted")
     return min(admitted, key=lambda name: (rows[name]["power_uw"][FANOUT], rows[name]["area_um2"], name))
@@ -288,6 +307,7 @@ def evaluate(runner, corner, names, out, rows):
         row["delays_ns"] = delays(runner, corner, pattern)
         row["worst_ns"] = max(row["delays_ns"].values())
         row["ci_co_ns"] = max(row["delays_ns"]["CI->CO rise"], row["delays_ns"]["CI->CO fall"])
+        row["ripple_ns"] = ripple_ns(row["delays_ns"])
     return rows
 
 
@@ -296,7 +316,6 @@ def main(argv=None):
     parser.add_argument("--out", default="build/candidates")
     parser.add_argument("--candidate", action="append", help="candidate name (default: all)")
     parser.add_argument("--jobs", type=int, help="workers (default and limit: usable cores)")
-    parser.add_argument("--pdk-root", default="/opt/pdk")
     args = parser.parse_args(argv)
 
     names = args.candidate or list(CANDIDATES)
@@ -309,7 +328,7 @@ def main(argv=None):
     corner = typical_corner()
     try:
         out = runner.folder_root
-        schematics = {schematic: xschem_netlist(FOLDER / f"{schematic}.sch", out / "xschem", args.pdk_root)
+        schematics = {schematic: xschem_netlist(FOLDER / f"{schematic}.sch", out / "xschem")
                       for schematic in {CANDIDATES[name][0] for name in names}}
         kinds = set()
         for name in names:
@@ -328,23 +347,25 @@ def main(argv=None):
 
     reference = "step3"
     print(f"{'candidate':18} {'dev':>3} {'area':>6} {'fF':>6} {'fo1':>6} {'fo4':>6} {'fo10':>6} "
-          f"{'worst':>6} {'CI->CO':>6}  rules corners")
+          f"{'worst':>6} {'CI->CO':>6} {'ripple':>6}  rules corners")
     for name, row in rows.items():
         print(f"{name:18} {row['devices']:3d} {row['area_um2']:6.2f} {row['device_ff']:6.1f} "
               + " ".join(f"{row['power_uw'][fanout]:6.1f}" for fanout in power.FANOUTS)
-              + f" {row['worst_ns']:6.3f} {row['ci_co_ns']:6.3f}  {len(row['rules']):5d} {len(row['corners']):7d}")
+              + f" {row['worst_ns']:6.3f} {row['ci_co_ns']:6.3f} {row['ripple_ns']:6.3f}"
+              + f"  {len(row['rules']):5d} {len(row['corners']):7d}")
         print("    " + ", ".join(f"{key} {value:.3f}" for key, value in sorted(row["delays_ns"].items())
                                 if key.startswith("CI")))
         for line in row["rules"] + row["corners"]:
             print(f"    {line}")
     chosen = choose(rows, reference) if reference in rows else None
+    carry_only = choose(rows, reference, ripple=False) if reference in rows else None
     record = {"run": str(runner.folder_root), "corner": corner["name"], "wiring": WIRING,
               "slew_ns": SLEW_NS, "load_ff": LOAD_FF, "capacitance_ff": {
                   f"{model} w={width} l={length}": list(value)
                   for (model, width, length), value in sorted(capacitance.items())},
-              "rows": rows, "chosen": chosen}
+              "rows": rows, "chosen": chosen, "chosen_by_carry_only": carry_only}
     (runner.folder_root / "candidates.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"candidates: chosen {chosen}, wall {time.perf_counter() - started:.1f} s, run {runner.folder_root}")
+    print(f"candidates: chosen {chosen} ({carry_only} on the CI to CO bound alone), wall {time.perf_counter() - started:.1f} s, run {runner.folder_root}")
     return 0
 
 
