@@ -86,6 +86,7 @@ include mk/pins.mk
 include mk/lvs.mk
 include mk/check_block.mk
 include mk/check_corners.mk
+include mk/candidates.mk
 include mk/power.mk
 include mk/study.mk
 

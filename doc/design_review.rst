@@ -1722,3 +1722,110 @@ The repairs left the weaknesses below, each found while they were made.
        The OpenSTA cases at 0.98 and 1.02 times show that the Liberty
        agrees with itself.
      - ``tests/test_max_capacitance.py``.
+
+12. FA_X1 redesign and driven power
+===================================
+
+FA_X1 was redrawn for power from the candidates of doc/comparison.rst,
+section 4, and a second power bench drives every cell input from an
+INV_RA_X1. The numbered findings below were made while the work was done.
+
+12.1 Findings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 56 40
+
+   * - No.
+     - Finding
+     - Where it stands
+   * - 1
+     - No flat two-level tree keeps the carry. Their CI to CO delay at
+       0.2 ns and 10 fF is 0.462 to 0.748 ns on schematics, against 0.412 ns
+       for step 3's cell. With CI on the last gates its complement must come
+       through an inverter and then pass a high level from an unrestored
+       node; with CI at the leaves it passes two series devices. The best
+       tree (``cilast``, 48.9 uW at fo4, 1.40 times CMOS_FA_X1) is refused.
+     - Reported in doc/comparison.rst, section 4.
+   * - 2
+     - The bound on CI to CO alone takes ``step3_abp_min`` (55.7 uW), whose
+       least-width inner inverters make the slowest arc 42 % slower and the
+       block's 4-bit ripple delay 10 % slower. The choice therefore bounds
+       the ripple delay too (``spl/candidates.py``, ``choose``).
+     - The drawn ``cisum`` is the least-power candidate under both bounds.
+   * - 3
+     - ``cisum`` drops the CB inverter: CI and CN drive the sum's pass gates
+       and the restored P and PN are its sources. Extracted, it saves 1.4 %
+       of fo4 power (58.88 against 59.73 uW) and 5 % of CI to CO delay
+       (0.348 against 0.368 ns), and its slowest arc grows from 0.823 to
+       0.861 ns. It keeps 32 sites.
+     - doc/comparison.rst, section 4.
+   * - 4
+     - A least-width BN inverter that drives a full-width BB inverter raises
+       power (``cisum_an_bn_min``, 58.2 against 57.6 uW), because its slow
+       edge holds BB's inverter in crossover. A wider P inverter slows the
+       slowest arc (0.861 against 0.819 ns), because it loads the
+       unrestored XN.
+     - Candidate runs of ``make candidates``.
+   * - 5
+     - The wiring estimate of the candidates, 0.64 of each node's device
+       capacitance, comes to 0.86 on the extracted ``cisum`` when the same
+       device figures are used and a coupling capacitor counts at both
+       nodes. The schematic power of ``cisum`` still lies 2.2 % under the
+       extracted one, and its CI to CO delay 7 % over the Liberty's (0.371
+       against 0.348 ns).
+     - ``tests/test_candidates.py`` compares both once.
+   * - 6
+     - The keeper margin of the new cell is the same as step 3's: each of
+       its three keepers evaluates at 2.325 um and fails at 2.330 um at
+       ``mos_sf``, 3.0 V (``make keeper-margin``). The widened-keeper fault
+       was drawn again on the new recipe, with its check-corners message
+       unchanged.
+     - The fault passes in ``signoff run``.
+   * - 7
+     - With driven inputs FA_X1 is 1.23 times CMOS_FA_X1 and XOR2_X1 0.87
+       times CMOS_XOR2_X1. Every driven figure lies 5 to 10 % under its
+       Liberty estimate, because the drivers' edges are sharper than the
+       bench's 1 ns edges.
+     - ``tests/test_power_driven.py``, tolerance 25 %.
+
+12.2 Weaknesses left open
+-------------------------
+
+The redesign left the weaknesses below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 56 40
+
+   * - No.
+     - Weakness
+     - Where it stands
+   * - 1
+     - The ripple bound is an addition to the choice that the redesign was
+       asked for, made after the candidates were measured.
+       ``cisum_ab_min`` (56.7 uW) misses it by 6 ps of 2.119 ns, inside the
+       estimate's error. The extracted ``cisum`` meets the step 3 ripple
+       delay by 1 ps.
+     - Reported; both choices are printed by ``make candidates``.
+   * - 2
+     - Least-width inverters cannot share diffusion with 0.60 um neighbours
+       in the row template, because the wider diffusion ends 0.04 um from
+       the narrow gate. Candidates with such inverters inside a chain would
+       need about two more sites.
+     - Open for any later sizing.
+   * - 3
+     - The candidate set sizes only inverters and a few pass devices. Keeper
+       length and pass width were left at the drawn values.
+     - Open.
+   * - 4
+     - The widened-keeper fault's layout is not DRC-clean; only LVS,
+       ``make cells`` and ``make check-corners`` run on it.
+     - As before the redesign (section 11.4, weakness 5).
+   * - 5
+     - The driven bench adds about 3.5 minutes on one pytest worker, and
+       ``spl/power.py`` reads the energy tables with a lookup of its own,
+       because the Liberty reader finds indexes only in
+       ``lu_table_template``.
+     - Open.

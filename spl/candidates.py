@@ -44,29 +44,33 @@ def minimum(numbers):
     return {f"M{kind}{number}": MIN_W for number in numbers for kind in "PN"}
 
 
+CILAST_FIRST = {f"MN{level}{index}": 0.80 for level in "XY" for index in "1234"}
+CILAST_LAST  = {"MNS1": 0.80, "MNS2": 0.80, "MNC1": 0.80, "MNC2": 0.80}
+CN_STRONG    = {"MP7": 1.36, "MN7": 0.80}
+
 CANDIDATES = {
-    "step3":            ("step3", {}),
-    "step3_inner_min":  ("step3", minimum(STEP3_INNER)),
-    "cisum":            ("cisum", {}),
-    "cisum_ab_min":     ("cisum", minimum(("1", "3", "4"))),
-    "cisum_an_bn_min":  ("cisum", minimum(("1", "3"))),
-    "cisum_p_strong":   ("cisum", {"MP5": 1.36}),
-    "cisum_pn_strong":  ("cisum", {"MP5": 1.36, "MP6": 1.00, "MN6": 0.80}),
+    "step3":                 ("step3", {}),
+    "step3_inner_min":       ("step3", minimum(STEP3_INNER)),
+    "cisum":                 ("cisum", {}),
+    "cisum_ab_min":          ("cisum", minimum(("1", "3", "4"))),
+    "cisum_an_bn_min":       ("cisum", minimum(("1", "3"))),
+    "cisum_p_strong":        ("cisum", {"MP5": 1.36}),
+    "cisum_pn_strong":       ("cisum", {"MP5": 1.36, "MP6": 1.00, "MN6": 0.80}),
     "cisum_p_strong_ab_min": ("cisum", {"MP5": 1.36, **minimum(("1", "3", "4"))}),
-    "cisum_abp_min":    ("cisum", minimum(("1", "3", "4", "5", "6"))),
-    "bdd":              ("bdd", {}),
-    "bdd_ab_min":       ("bdd", minimum(("1", "3"))),
-    "bdd_inner_min":    ("bdd", minimum(BDD_INNER)),
-    "cilast":           ("cilast", {}),
-    "cilast_ab_min":    ("cilast", minimum(("1", "3", "4"))),
-    "cilast_inner_min": ("cilast", minimum(CILAST_INNER)),
-    "cilast_last_wide": ("cilast", {"MNS1": 0.80, "MNS2": 0.80, "MNC1": 0.80, "MNC2": 0.80}),
-    "cilast_first_wide": ("cilast", {f"MN{level}{index}": 0.80 for level in "XY" for index in "1234"}),
-    "cilast_cn_strong": ("cilast", {"MP7": 1.36, "MN7": 0.80}),
-    "cilast_cn_wide":   ("cilast", {"MP7": 1.36, "MN7": 0.80, **{f"MN{level}{index}": 0.80 for level in "XY" for index in "1234"}}),
-    "cilast_ab_min_cn": ("cilast", {**minimum(("1", "3", "4")), "MP7": 1.36, "MN7": 0.80}),
-    "step3_ab_min":     ("step3", minimum(("1", "3", "4"))),
-    "step3_abp_min":    ("step3", minimum(("1", "3", "4", "5", "6"))),
+    "cisum_abp_min":         ("cisum", minimum(("1", "3", "4", "5", "6"))),
+    "bdd":                   ("bdd", {}),
+    "bdd_ab_min":            ("bdd", minimum(("1", "3"))),
+    "bdd_inner_min":         ("bdd", minimum(BDD_INNER)),
+    "cilast":                ("cilast", {}),
+    "cilast_ab_min":         ("cilast", minimum(("1", "3", "4"))),
+    "cilast_inner_min":      ("cilast", minimum(CILAST_INNER)),
+    "cilast_last_wide":      ("cilast", CILAST_LAST),
+    "cilast_first_wide":     ("cilast", CILAST_FIRST),
+    "cilast_cn_strong":      ("cilast", CN_STRONG),
+    "cilast_cn_wide":        ("cilast", {**CN_STRONG, **CILAST_FIRST}),
+    "cilast_ab_min_cn":      ("cilast", {**minimum(("1", "3", "4")), **CN_STRONG}),
+    "step3_ab_min":          ("step3", minimum(("1", "3", "4"))),
+    "step3_abp_min":         ("step3", minimum(("1", "3", "4", "5", "6"))),
 }
 
 
@@ -346,10 +350,10 @@ def main(argv=None):
         runner.close()
 
     reference = "step3"
-    print(f"{'candidate':18} {'dev':>3} {'area':>6} {'fF':>6} {'fo1':>6} {'fo4':>6} {'fo10':>6} "
+    print(f"{'candidate':21} {'dev':>3} {'area':>6} {'fF':>6} {'fo1':>6} {'fo4':>6} {'fo10':>6} "
           f"{'worst':>6} {'CI->CO':>6} {'ripple':>6}  rules corners")
     for name, row in rows.items():
-        print(f"{name:18} {row['devices']:3d} {row['area_um2']:6.2f} {row['device_ff']:6.1f} "
+        print(f"{name:21} {row['devices']:3d} {row['area_um2']:6.2f} {row['device_ff']:6.1f} "
               + " ".join(f"{row['power_uw'][fanout]:6.1f}" for fanout in power.FANOUTS)
               + f" {row['worst_ns']:6.3f} {row['ci_co_ns']:6.3f} {row['ripple_ns']:6.3f}"
               + f"  {len(row['rules']):5d} {len(row['corners']):7d}")
@@ -357,15 +361,21 @@ def main(argv=None):
                                 if key.startswith("CI")))
         for line in row["rules"] + row["corners"]:
             print(f"    {line}")
-    chosen = choose(rows, reference) if reference in rows else None
-    carry_only = choose(rows, reference, ripple=False) if reference in rows else None
+    chosen = carry_only = None
+    if reference in rows:
+        try:
+            chosen, carry_only = choose(rows, reference), choose(rows, reference, ripple=False)
+        except CandidateError as error:
+            print(f"candidates: {error}")
+            return 1
     record = {"run": str(runner.folder_root), "corner": corner["name"], "wiring": WIRING,
               "slew_ns": SLEW_NS, "load_ff": LOAD_FF, "capacitance_ff": {
                   f"{model} w={width} l={length}": list(value)
                   for (model, width, length), value in sorted(capacitance.items())},
               "rows": rows, "chosen": chosen, "chosen_by_carry_only": carry_only}
     (runner.folder_root / "candidates.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"candidates: chosen {chosen} ({carry_only} on the CI to CO bound alone), wall {time.perf_counter() - started:.1f} s, run {runner.folder_root}")
+    print(f"candidates: chosen {chosen} ({carry_only} on the CI to CO bound alone), "
+          f"wall {time.perf_counter() - started:.1f} s, run {runner.folder_root}")
     return 0
 
 

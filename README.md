@@ -10,7 +10,7 @@ The library holds the cells below. Areas come from the layouts and are reported 
 |---|---|---|---|---|
 | INV_RA_X1 | Y = !A | 10 | 20.16 | 7 |
 | XOR2_X1 | Y = A ^ B | 14 | 28.22 | 11 |
-| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 32 | 64.51 | 27 |
+| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | 32 | 64.51 | 25 |
 | CMOS_XOR2_X1 | Y = A ^ B, static CMOS reference | 21 | 42.34 | 12 |
 | CMOS_FA_X1 | as FA_X1, mirror adder reference | 28 | 56.45 | 28 |
 | TAP | NWell and substrate ties, row endcap | 4 | 8.06 | 0 |
@@ -44,6 +44,7 @@ The project needs a machine with the IHP SG13G2 kit under `PDK_ROOT` (default `/
 | `make check-block` | simulates the routed netlist of the block `adder4` (a 4-bit ripple adder of FA_X1 with an overflow flag V and a borrow flag, and the reference adder of CMOS_FA_X1 with its overflow flag VC, on the same operands) with the cells' Verilog models over all 512 vectors, and four vectors in ngspice on the netlists that `signoff extract` writes, at the typical corner |
 | `make check-corners` | runs every logic cell's truth table on its extracted netlist with the kit's `mos_sf` and `mos_fs` models at 3.0 V, -40 C and 125 C: every single-input edge from every input state, 10 ns a state, 1 ns edges and 10 fF on each output; every output must lie within 10 % of its swing of the expected level at the end of each cycle (VDD, or the level that a pin's `levels` in `signoff/spl13hv.toml` give), and each miss is printed with the count |
 | `make midpoints` | simulates the centre of every interval of every arc's delay and transition tables at both corners and compares it with the bilinear interpolation of the Liberty (5 % or 10 ps), and records the two worst intervals of each cell and corner in `tests/cases/midpoints/worst.json`, which the unit tests simulate again; it must be run again whenever a cell or the grid changes (about 10 minutes on 8 cores, not run in CI) |
+| `make candidates` | writes the FA_X1 candidate schematics (`cells/FA_X1/candidates/`) and measures each on schematic netlists with wiring added as 0.64 times each node's device capacitance: `make check-rules`' rules, `make check-corners`' truth tables, power at fanouts 1, 4 and 10 on the power bench, and every arc's delay at 0.2 ns and 10 fF at the typical corner, then prints the table and the candidate of least fo4 power whose CI to CO delay and 4-bit ripple delay are no worse than step 3's (about 15 minutes on 8 cores, not run in CI) |
 | `make keeper-margin` | widens each FA_X1 keeper in turn, in a copy of its extracted netlist at 1.00 um length, until FA_X1 stops evaluating at `mos_sf`, and prints the widest keeper that still works (a figure of the design review, not run in CI) |
 | `make test` | runs everything CI runs: the build, the five checks above, the unit tests, `signoff run signoff/spl13hv.toml` and `make study` |
 | `make power-bench` | writes the power testbenches `benches/power.sp` and `benches/power_driven.sp` from `spl/power.py`. The first has every logic cell at loads of 1, 4 and 10 INV_RA_X1 inputs behind 100 um of Metal2, inputs toggling at exactly half of the 10 ns cycle boundaries (seed 20261220) with 1 ns edges, for 2 us. The second has every logic cell at the fanout 4 load with each input pin driven by an INV_RA_X1 of its own from the complemented stimulus, so that heavier pins cost their driver power too, and measures cell and drivers on one supply. Sign-off runs both at the typical corner and records `power_CELL_foN` and `power_driven_CELL_fo4` |
