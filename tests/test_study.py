@@ -365,23 +365,42 @@ def test_adder_power_against_alpha_c_v_squared_f(tmp_path):
 
 
 # The bench's 0.1 ns step reads the FA_X1 adder's rising carry 4 % slower than
-# a 0.025 ns step does; the edges differ by 10 % (FA_X1) and 15 % (CMOS_FA_X1).
+# a 0.025 ns step does.
 DELAY_TOLERANCE = 0.06
 
 
-def test_adder_delay_at_a_finer_time_step(tmp_path):
+@pytest.fixture(scope="module")
+def carry_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("carry")
+    coarse = adder_run(folder, "coarse", cycles=0)
+    fine = adder_run(folder, "fine", cycles=0, step_ns=benches.STEP_NS / 4)
+    return coarse, fine
+
+
+@pytest.mark.xdist_group("carry")
+@pytest.mark.parametrize("adder", ["spl", "cmos"])
+def test_adder_delay_at_a_finer_time_step(carry_runs, adder):
     """Each edge's carry delay at the bench's step and at a quarter of it."""
-    coarse = adder_run(tmp_path, "coarse", cycles=0)
-    fine = adder_run(tmp_path, "fine", cycles=0, step_ns=benches.STEP_NS / 4)
-    for adder in ("spl", "cmos"):
-        rise, fall = (figure(coarse, f"{adder}_delay_{edge}") for edge in ("rise", "fall"))
-        print(f"{adder} carry delay: rise {rise:.4f} / {figure(fine, f'{adder}_delay_rise'):.4f} ns, "
-              f"fall {fall:.4f} / {figure(fine, f'{adder}_delay_fall'):.4f} ns")
-        # the edges differ by more than the tolerance, so a swap would show
-        assert abs(rise - fall) > DELAY_TOLERANCE * max(rise, fall), adder
-        for edge, value in (("rise", rise), ("fall", fall)):
-            assert figure(fine, f"{adder}_delay_{edge}") == pytest.approx(value, rel=DELAY_TOLERANCE), \
-                (adder, edge)
+    coarse, fine = carry_runs
+    for edge in ("rise", "fall"):
+        value = figure(coarse, f"{adder}_delay_{edge}")
+        print(f"{adder} carry delay {edge}: {value:.4f} / {figure(fine, f'{adder}_delay_{edge}'):.4f} ns")
+        assert figure(fine, f"{adder}_delay_{edge}") == pytest.approx(value, rel=DELAY_TOLERANCE), edge
+
+
+# A swap of the rise and fall measures shows above only where the two edges
+# differ by more than the tolerance. They differ by 15 % in the CMOS_FA_X1
+# adder, but by 0.4 % in the FA_X1 adder since FA_X1 was redrawn.
+@pytest.mark.xdist_group("carry")
+@pytest.mark.parametrize("adder", [
+    pytest.param("spl", marks=pytest.mark.xfail(
+        strict=True, reason="the redrawn FA_X1 adder's carry edges differ by 0.4 %, "
+                            "so a swap of its rise and fall measures would not show")),
+    "cmos"])
+def test_adder_carry_edges_differ(carry_runs, adder):
+    coarse, _ = carry_runs
+    rise, fall = (figure(coarse, f"{adder}_delay_{edge}") for edge in ("rise", "fall"))
+    assert abs(rise - fall) > DELAY_TOLERANCE * max(rise, fall)
 
 
 def test_cell_with_more_than_one_pass_node_fails():
