@@ -15,9 +15,9 @@ template and under the same rule table, and the CMOS outputs have the drive of
 the SPL output inverter (doc/template.rst, section 6). Every figure is at the
 typical corner, typ_3p30V_25C.
 
-The figures of the current cells come from the ``signoff run`` and ``python
--m spl.compare`` of the commit that redrew FA_X1 (section 4), on the Liberty
-of the 6 by 7 grid. Area is sign-off's ``CELL.area_um2``. Input capacitance is
+The figures of the current cells come from ``signoff run`` and ``python -m
+spl.compare`` at commit 0fe017c, which holds the redrawn FA_X1 (section 4) and
+the Liberty of the 6 by 7 grid. Area is sign-off's ``CELL.area_um2``. Input capacitance is
 the largest pin capacitance in ``lib/spl13hv_typ_3p30V_25C.lib``. Delay is
 the slowest ``cell_rise`` or ``cell_fall`` of any arc and ``when`` in the same
 file, interpolated at a 0.2 ns input slew and 10 fF.
@@ -196,7 +196,8 @@ needs P = A ^ B restored, and with it its inverter, keeper and complement.
 Those forms stay near 1.6 to 1.7 times the mirror adder's supply power.
 
 After extraction the drawn cell measured as follows, against step 3's
-extracted cell (sections 2 and 3).
+extracted cell (sections 2 and 3). The delays are read from the typical
+Liberty of each at 0.2 ns and 10 fF, the step 3 ones from commit d6b06fc.
 
 ==========================  =============  ============
 figure                      FA_X1 step 3   FA_X1

@@ -1829,3 +1829,10 @@ The redesign left the weaknesses below.
        because the Liberty reader finds indexes only in
        ``lu_table_template``.
      - Open.
+   * - 6
+     - The carry delay test of the study's adders checked that the rise and
+       fall edges differ by more than its 6 % tolerance, so that a swap of
+       the two measures would show. The redrawn FA_X1 adder's edges differ
+       by 0.4 %, so a swap there would not show.
+     - Listed miss: ``test_adder_carry_edges_differ[spl]`` is a strict
+       xfail; the CMOS_FA_X1 adder's case still runs.

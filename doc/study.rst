@@ -4,7 +4,7 @@ Study: supply floor, optimum supply, pass chains and 4-bit adders
 
 .. Written by study/report.py from the values of a sign-off run; make study rewrites it.
 
-All figures below come from one run: signoff run signoff/spl13hv.toml at baee398, values written 2026-12-21 00:50 UTC.
+All figures below come from one run: signoff run signoff/spl13hv.toml at 0fe017c, values written 2026-12-21 10:51 UTC.
 The study benches are decks and a command under benches/ and study/, run once by
 sign-off as recorded rows
 without bounds (signoff/study.toml). Nothing here is a pass mark. The paper is
@@ -69,63 +69,63 @@ VDD - 0.8 V does not apply to it. The table lists every point that was run.
 +------------+------------+------------+------------+----------+
 | supply (V) | functional | delay (ns) | power (uW) | PDP (fJ) |
 +============+============+============+============+==========+
-| 1.2        | no         | -          | 1.89       | -        |
+| 1.2        | no         | -          | 1.81       | -        |
 +------------+------------+------------+------------+----------+
-| 1.3        | no         | -          | 3.09       | -        |
+| 1.3        | no         | -          | 3          | -        |
 +------------+------------+------------+------------+----------+
-| 1.4        | yes        | 38.9       | 5.75       | 224      |
+| 1.4        | yes        | 37.3       | 5.85       | 218      |
 +------------+------------+------------+------------+----------+
-| 1.5        | yes        | 18.3       | 9.57       | 175      |
+| 1.5        | yes        | 17.4       | 9.36       | 163      |
 +------------+------------+------------+------------+----------+
-| 1.6        | yes        | 10.5       | 13.2       | 139      |
+| 1.6        | yes        | 9.96       | 12.9       | 129      |
 +------------+------------+------------+------------+----------+
-| 1.7        | yes        | 6.98       | 15.4       | 108      |
+| 1.7        | yes        | 6.57       | 15         | 98.9     |
 +------------+------------+------------+------------+----------+
-| 1.8        | yes        | 5.1        | 17.3       | 88       |
+| 1.8        | yes        | 4.78       | 16.8       | 80.2     |
 +------------+------------+------------+------------+----------+
-| 1.9        | yes        | 3.98       | 19.2       | 76.5     |
+| 1.9        | yes        | 3.73       | 18.6       | 69.4     |
 +------------+------------+------------+------------+----------+
-| 2.0        | yes        | 3.26       | 21.2       | 69.2     |
+| 2.0        | yes        | 3.05       | 20.6       | 62.9     |
 +------------+------------+------------+------------+----------+
-| 2.1        | yes        | 2.77       | 23.4       | 64.8     |
+| 2.1        | yes        | 2.59       | 22.7       | 58.9     |
 +------------+------------+------------+------------+----------+
-| 2.2        | yes        | 2.42       | 25.7       | 62.1     |
+| 2.2        | yes        | 2.26       | 25         | 56.6     |
 +------------+------------+------------+------------+----------+
-| 2.3        | yes        | 2.15       | 28.2       | 60.6     |
+| 2.3        | yes        | 2.01       | 27.5       | 55.4     |
 +------------+------------+------------+------------+----------+
-| 2.4        | yes        | 1.94       | 30.9       | 60       |
+| 2.4        | yes        | 1.82       | 30.2       | 55       |
 +------------+------------+------------+------------+----------+
-| 2.5        | yes        | 1.78       | 33.8       | 60.2     |
+| 2.5        | yes        | 1.67       | 33.1       | 55.2     |
 +------------+------------+------------+------------+----------+
-| 2.6        | yes        | 1.65       | 37         | 60.9     |
+| 2.6        | yes        | 1.54       | 36.2       | 55.9     |
 +------------+------------+------------+------------+----------+
-| 2.7        | yes        | 1.54       | 40.3       | 62       |
+| 2.7        | yes        | 1.44       | 39.5       | 57.1     |
 +------------+------------+------------+------------+----------+
-| 2.8        | yes        | 1.45       | 43.8       | 63.4     |
+| 2.8        | yes        | 1.36       | 43         | 58.5     |
 +------------+------------+------------+------------+----------+
-| 2.9        | yes        | 1.37       | 47.6       | 65.4     |
+| 2.9        | yes        | 1.29       | 46.8       | 60.3     |
 +------------+------------+------------+------------+----------+
-| 3.0        | yes        | 1.31       | 51.5       | 67.3     |
+| 3.0        | yes        | 1.23       | 50.7       | 62.3     |
 +------------+------------+------------+------------+----------+
-| 3.1        | yes        | 1.25       | 55.7       | 69.8     |
+| 3.1        | yes        | 1.19       | 54.8       | 65       |
 +------------+------------+------------+------------+----------+
-| 3.2        | yes        | 1.21       | 60.2       | 72.5     |
+| 3.2        | yes        | 1.15       | 59.1       | 68.1     |
 +------------+------------+------------+------------+----------+
-| 3.3        | yes        | 1.16       | 64.8       | 75.3     |
+| 3.3        | yes        | 1.12       | 63.6       | 71.4     |
 +------------+------------+------------+------------+----------+
-| 3.4        | yes        | 1.12       | 69.7       | 78.3     |
+| 3.4        | yes        | 1.09       | 68.4       | 74.8     |
 +------------+------------+------------+------------+----------+
-| 3.5        | yes        | 1.09       | 74.8       | 81.3     |
+| 3.5        | yes        | 1.07       | 73.5       | 78.3     |
 +------------+------------+------------+------------+----------+
-| 3.6        | yes        | 1.06       | 80.1       | 84.7     |
+| 3.6        | yes        | 1.04       | 78.8       | 81.9     |
 +------------+------------+------------+------------+----------+
 
 Not functional: 1.2 V, 1.3 V.
 The lowest supply from which FA_X1 passes all eight vectors at every point up to
-3.6 V is 1.4 V. The least PDP, 60 fJ, is at 2.4 V; the paper's
+3.6 V is 1.4 V. The least PDP, 55 fJ, is at 2.4 V; the paper's
 optimum 2 (VTN + |VTP|) is 2.47 V at the typical corner, so the measured
 optimum lies -0.07 V from it.
-At 1.6 V and below the delay exceeds the 10 ns input period, so the
+At 1.5 V and below the delay exceeds the 10 ns input period, so the
 power there is that of a cell which does not settle every cycle.
 The plot is build/study/sweep.png.
 
@@ -179,12 +179,12 @@ adder joins this table with its cells in step 6.
 +------------+------------+------------------+----------+
 | adder      | power (uW) | carry delay (ns) | PDP (fJ) |
 +============+============+==================+==========+
-| FA_X1      | 192        | 1.42             | 274      |
+| FA_X1      | 189        | 1.38             | 261      |
 +------------+------------+------------------+----------+
-| CMOS_FA_X1 | 121        | 1.62             | 197      |
+| CMOS_FA_X1 | 121        | 1.63             | 197      |
 +------------+------------+------------------+----------+
 
-The FA_X1 adder takes 1.59 times the CMOS adder's power and 0.88 times its carry delay.
+The FA_X1 adder takes 1.56 times the CMOS adder's power and 0.85 times its carry delay.
 The paper reports half the standard-cell power or less for its SPL adders, with a longer
 delay (section 5.2).
 
