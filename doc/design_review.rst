@@ -1836,3 +1836,13 @@ The redesign left the weaknesses below.
        by 0.4 %, so a swap there would not show.
      - Listed miss: ``test_adder_carry_edges_differ[spl]`` is a strict
        xfail; the CMOS_FA_X1 adder's case still runs.
+
+12.3 CI time
+------------
+
+``.ci/run`` on a clean clone of main at commit b94edf8, with an empty HOME on
+8 cores, passed in 1394 s and 97.4 core-minutes; its liberty step took 636 s
+and 53.2 core-minutes. A unit test run of 13 minutes shared the machine
+during that run, so the wall times are high. The characterisation has the
+same arcs and grid as before the redesign, and the release estimate of
+section 11.4 (weakness 1) does not move.

@@ -2,14 +2,12 @@
 # simulation.py    Kit, corners and ngspice runs of the tests
 # ------------------------------------------------------------------------------
 
-import math
-import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from spl import corners
+from spl import corners, power
 from spl.ngspice import MODELS, SpiceError, run_deck
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -35,21 +33,10 @@ def extracted_netlist(cell, folder=EXTRACTED):
 # ---------------------------------------------------------------- parsing ---
 
 def figure(log, name):
-    if re.search(r"^\s*Error\b|no simulations run|simulation interrupted",
-                 log, re.M | re.I):
-        raise OutputError(f"ngspice reported an error before '{name}'")
-
-    values = re.findall(rf"^{re.escape(name)}\s*=(.*)$", log, re.M)
-    if len(values) != 1:
-        raise OutputError(f"'{name} = number' printed {len(values)} times")
-
     try:
-        value = float(values[0])
-    except ValueError:
-        raise OutputError(f"'{name}' is not a number: {values[0].strip()!r}")
-    if not math.isfinite(value):
-        raise OutputError(f"'{name}' is not finite: {value}")
-    return value
+        return power.printed(log, name)
+    except power.PowerError as error:
+        raise OutputError(str(error)) from None
 
 
 # ------------------------------------------------------------------ decks ---
