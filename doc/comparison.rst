@@ -118,10 +118,11 @@ mirror adder's two stages, and 5.8 uW in its keepers. The candidates below were 
 schematics, with wiring added on every node as 0.64 times the node's device
 capacitance. The device capacitance of each node is the gate and diffusion
 charge of its devices, taken from one ngspice run of each device kind over
-the full swing. The ratio 0.64 is the one seen on the extracted step 3 cell.
-Measured the same way on the extracted cell of the redesign, wiring comes to
-0.86 of the device capacitance when a coupling capacitor counts at both of its
-nodes.
+the full swing. The ratio 0.64 was taken from the extracted step 3 cell
+before the redesign and was not measured again here. A one-off sum over the
+extracted netlist of the redesign, with these device figures, puts its wiring
+at 0.86 of the device capacitance when a coupling capacitor counts at both of
+its nodes; that sum is not part of ``make candidates``.
 
 The candidates are these:
 
@@ -150,7 +151,8 @@ two CI to CO, and CI to S of the last bit. These are schematic figures.
 The run ``build/candidates/run-20261221-101651-mpyvo9u4`` of ``make
 candidates`` gave the figures below. The ratio is to CMOS_FA_X1's extracted
 35.0 uW at fo4. *Carry only* marks a candidate that meets the CI to CO bound
-but not the ripple bound.
+but not the ripple bound. ``step3_ab_min``'s CI to CO delay lies 7 fs over
+step 3's, and it misses the ripple bound in any case.
 
 =====================  =====================  ==========  ==========  ===========  =========  ==========
 candidate              power uW, fo 1, 4, 10  fo4 / CMOS  slowest ns  CI to CO ns  ripple ns  admitted  
@@ -185,13 +187,14 @@ least fo4 power is taken. The CI to CO bound alone would take
 ``step3_abp_min``, at 55.7 uW. Its inner inverters at the least width make its
 slowest arc 42 % slower and its ripple delay 10 % slower than step 3's, so the
 ripple bound is added to keep the adder's delay. ``cisum_ab_min`` misses that
-bound by 6 ps (0.3 %), which is inside the error of the wiring estimate. It
+bound by 6 ps (0.3 %), which is inside the error of the schematic figures. It
 would also need about two more sites, because its 0.30 um BB inverter cannot
 share diffusion with its 0.60 um neighbours in the row template.
 
-No flat tree is admitted. Their CI to CO delay is 16 to 34 % over step 3's,
-because CI or CN must either drive a gate whose source is an unrestored pass
-node or pass through two series devices. Every form whose carry stays fast
+No flat tree is admitted. Their CI to CO delay is 16 % (``cilast``) and 34 %
+(``bdd``) over step 3's, and the nearest sizing tried (``cilast_cn_wide``)
+is still 5 % over, because CI or CN must either drive a gate whose source is
+an unrestored pass node or pass through two series devices. Every form whose carry stays fast
 needs P = A ^ B restored, and with it its inverter, keeper and complement.
 Those forms stay near 1.6 to 1.7 times the mirror adder's supply power.
 

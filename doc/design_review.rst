@@ -1742,7 +1742,7 @@ INV_RA_X1. The numbered findings below were made while the work was done.
      - Where it stands
    * - 1
      - No flat two-level tree keeps the carry. Their CI to CO delay at
-       0.2 ns and 10 fF is 0.462 to 0.748 ns on schematics, against 0.412 ns
+       0.2 ns and 10 fF is 0.433 to 0.748 ns on schematics, against 0.412 ns
        for step 3's cell. With CI on the last gates its complement must come
        through an inverter and then pass a high level from an unrestored
        node; with CI at the leaves it passes two series devices. The best
@@ -1770,9 +1770,9 @@ INV_RA_X1. The numbered findings below were made while the work was done.
      - Candidate runs of ``make candidates``.
    * - 5
      - The wiring estimate of the candidates, 0.64 of each node's device
-       capacitance, comes to 0.86 on the extracted ``cisum`` when the same
-       device figures are used and a coupling capacitor counts at both
-       nodes. The schematic power of ``cisum`` still lies 2.2 % under the
+       capacitance, comes to 0.86 in a one-off sum over the extracted
+       ``cisum`` with the same device figures, a coupling capacitor counting
+       at both nodes. The schematic power of ``cisum`` still lies 2.2 % under the
        extracted one, and its CI to CO delay 7 % over the Liberty's (0.371
        against 0.348 ns).
      - ``tests/test_candidates.py`` compares both once.
@@ -1822,7 +1822,7 @@ The redesign left the weaknesses below.
    * - 4
      - The widened-keeper fault's layout is not DRC-clean; only LVS,
        ``make cells`` and ``make check-corners`` run on it.
-     - As before the redesign (section 11.4, weakness 5).
+     - Open. Whether the step 3 patch was DRC-clean was not checked.
    * - 5
      - The driven bench adds about 3.5 minutes on one pytest worker, and
        ``spl/power.py`` reads the energy tables with a lookup of its own,
