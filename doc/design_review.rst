@@ -1824,11 +1824,10 @@ The redesign left the weaknesses below.
        ``make cells`` and ``make check-corners`` run on it.
      - Open. Whether the step 3 patch was DRC-clean was not checked.
    * - 5
-     - The driven bench adds about 3.5 minutes on one pytest worker, and
-       ``spl/power.py`` reads the energy tables with a lookup of its own,
-       because the Liberty reader finds indexes only in
-       ``lu_table_template``.
-     - Open.
+     - The driven bench adds about 3.5 minutes on one pytest worker.
+     - Open. The Liberty reader now finds an energy table's indexes in its
+       ``power_lut_template``, so ``spl/power.py`` reads them as every other
+       table is read.
    * - 6
      - The carry delay test of the study's adders checked that the rise and
        fall edges differ by more than its 6 % tolerance, so that a swap of

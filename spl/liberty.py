@@ -453,11 +453,21 @@ def numbers(text):
     return [float(value) for value in text.split(",")]
 
 
+POWER_TABLES = ("rise_power", "fall_power", "power")
+
+
 def table_index(library, table, name):
-    """index_1 or index_2 of a table, its own or its template's."""
+    """index_1 or index_2 of a table, its own or its template's.
+
+    Energy tables name a power_lut_template, every other table an
+    lu_table_template.
+    """
     if name in table.complex:
         return numbers(table.complex[name][0][0])
-    template = library.one("lu_table_template", table.names[0])
+    kind = "power_lut_template" if table.kind in POWER_TABLES else "lu_table_template"
+    template = library.one(kind, table.names[0])
+    if name not in template.complex:
+        raise LibertyError(f"{kind} {table.names[0]} has no {name}")
     return numbers(template.complex[name][0][0])
 
 

@@ -12,7 +12,8 @@ from pathlib import Path
 from spl import cells as cell_list
 from spl.characterise import RAMP_SHARE, WIRE_UM, wire_ff
 from spl.compare import CompareError, cap_scale, interpolate, pin_capacitance
-from spl.liberty import LibertyError, numbers, read_liberty, table_values
+from spl.compare import read as compare_read
+from spl.liberty import LibertyError, read_liberty, table_index, table_values
 
 ROOT      = Path(__file__).resolve().parents[1]
 LIBERTY   = ROOT / "lib" / "spl13hv_typ_3p30V_25C.lib"
@@ -216,20 +217,10 @@ def driven_deck(cells, inverter, seed=SEED):
 # internal energy of every output edge, read at the bench's input slew.
 
 def read(liberty=LIBERTY):
-    path = Path(liberty)
-    if not path.is_file():
-        raise PowerError(f"{path} is missing")
     try:
-        return read_liberty(path.read_text())
-    except LibertyError as error:
-        raise PowerError(f"{path}: {error}") from None
-
-
-def power_index(library, table, name):
-    """index_1 or index_2 of an energy table, its own or its template's."""
-    if name in table.complex:
-        return numbers(table.complex[name][0][0])
-    return numbers(library.one("power_lut_template", table.names[0]).complex[name][0][0])
+        return compare_read(liberty)
+    except CompareError as error:
+        raise PowerError(str(error)) from None
 
 
 def driver_energy(library, load_ff, slew_ns=EDGE_NS * RAMP_SHARE):
@@ -240,7 +231,7 @@ def driver_energy(library, load_ff, slew_ns=EDGE_NS * RAMP_SHARE):
         energy = {}
         for edge in ("rise", "fall"):
             table = output.one("internal_power").one(f"{edge}_power")
-            value = interpolate(power_index(library, table, "index_1"), power_index(library, table, "index_2"),
+            value = interpolate(table_index(library, table, "index_1"), table_index(library, table, "index_2"),
                                 table_values(table), slew_ns, load_ff / scale)
             energy[edge] = value * scale
         return energy

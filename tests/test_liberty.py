@@ -276,3 +276,35 @@ def test_truncated_library_fails(written):
     _, _, path = written
     with pytest.raises(liberty.LibertyError):
         liberty.read_liberty(path.read_text()[:-40])
+
+
+# ------------------------------------------------------------ templates ---
+
+TEMPLATES = """library (t) {
+  lu_table_template (grid) { variable_1 : input_net_transition; index_1 ("0.1, 0.2"); index_2 ("1, 2"); }
+  power_lut_template (grid) { variable_1 : input_transition_time; index_1 ("0.3, 0.4"); index_2 ("5, 6"); }
+  power_lut_template (bare) { variable_1 : input_transition_time; }
+  cell (c) { pin (y) {
+    timing () { cell_rise (grid) { values ("1, 2", "3, 4"); } }
+    internal_power () { rise_power (grid) { values ("1, 2", "3, 4"); }
+                        fall_power (bare) { values ("1, 2", "3, 4"); } }
+  } }
+}
+"""
+
+
+def test_energy_table_reads_its_power_template_and_delay_table_its_own():
+    library = liberty.read_liberty(TEMPLATES)
+    pin = library.one("cell", "c").one("pin", "y")
+    delay = pin.one("timing").one("cell_rise")
+    energy = pin.one("internal_power").one("rise_power")
+    assert liberty.table_index(library, delay, "index_1") == [0.1, 0.2]
+    assert liberty.table_index(library, energy, "index_1") == [0.3, 0.4]
+    assert liberty.table_index(library, energy, "index_2") == [5.0, 6.0]
+
+
+def test_template_without_the_index_fails():
+    library = liberty.read_liberty(TEMPLATES)
+    energy = library.one("cell", "c").one("pin", "y").one("internal_power").one("fall_power")
+    with pytest.raises(liberty.LibertyError, match="power_lut_template bare has no index_1"):
+        liberty.table_index(library, energy, "index_1")

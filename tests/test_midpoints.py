@@ -11,7 +11,7 @@ from simulation import CORNERS, ROOT, extracted_netlist
 from spl import characterise as ch
 from spl import midpoints
 from spl.cells import CELLS, LOGIC
-from spl.liberty import numbers, read_liberty, table_values
+from spl.liberty import read_liberty, table_index, table_values
 from spl.ngspice import Runner
 
 CHAR   = ROOT / "build" / "char"
@@ -158,9 +158,7 @@ def liberty_value(corner, cell_name, pin, related, when, group, table_name, slew
     for found in library.one("cell", cell_name).one("pin", pin).find(group):
         if found.attributes["related_pin"] == related and found.attributes.get("when", "") == when:
             table = found.one(table_name)
-            kind = "power_lut_template" if group == "internal_power" else "lu_table_template"
-            template = library.one(kind, table.names[0])
-            slews, loads = (numbers(template.complex[name][0][0]) for name in ("index_1", "index_2"))
+            slews, loads = (table_index(library, table, name) for name in ("index_1", "index_2"))
             return table_values(table)[slews.index(slew)][loads.index(load)]
     raise AssertionError(f"{cell_name}/{pin} has no {group} from {related} when {when}")
 
