@@ -1728,7 +1728,8 @@ The repairs left the weaknesses below, each found while they were made.
 
 FA_X1 was redrawn for power from the candidates of doc/comparison.rst,
 section 4, and a second power bench drives every cell input from an
-INV_RA_X1. The numbered findings below were made while the work was done.
+INV_RA_X1. The numbered findings below were made while the work was done,
+except the last, which was made after it.
 
 12.1 Findings
 -------------
@@ -1789,6 +1790,11 @@ INV_RA_X1. The numbered findings below were made while the work was done.
        Liberty estimate, because the drivers' edges are sharper than the
        bench's 1 ns edges.
      - ``tests/test_power_driven.py``, tolerance 25 %.
+   * - 8
+     - Section 7 of *spl13hv row template and cells* gave the replaced
+       cell's FA_X1 row, read at commit 0353280, with 27 devices and CI at
+       3.86 fF against the shipped 6.19 fF.
+     - The row holds the shipped cell's figures.
 
 12.2 Weaknesses left open
 -------------------------

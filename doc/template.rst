@@ -127,9 +127,9 @@ The cell is 14 sites wide, set by its PMOS row. The six PMOS meet only at VDD, a
 5. FA_X1
 ========
 
-FA_X1 is two SPL levels. The first forms XN = !(A ^ B) from A, AN, BN and BB as XOR2_X1 does, and a restoring inverter (1.00/0.40 um and 0.80/0.45 um) with the keeper MPK1 gives P = A ^ B at full swing, because P and its complement PN drive the pass gates of the second level. CI enters an inverter pair (CN, CB). The sum pass pair puts CB (P high) or CN (P low) on SN, and the carry pass pair puts CN (P high) or AN (P low) on CON, so that S = P ^ CI and CO = P ? CI : A. Each of SN and CON leaves through a version A output inverter with its own keeper (MPK2, MPK3). The cell has 27 devices, sized as in XOR2_X1.
+FA_X1 is two SPL levels. The first forms XN = !(A ^ B) from A, AN, BN and BB as XOR2_X1 does, and a restoring inverter (1.00/0.40 um and 0.80/0.45 um) with the keeper MPK1 gives P = A ^ B at full swing, because P and its complement PN, from a further inverter, feed the second level. CI enters one inverter (CI to CN). The sum pass pair has CI and CN on its gates and P and PN as its sources, so MNS1 puts P on SN while CI is high and MNS2 puts PN on SN while CI is low. The carry pass pair puts CN (P high) or AN (P low) on CON, so that S = P ^ CI and CO = P ? CI : A. Each of SN and CON leaves through a version A output inverter with its own keeper (MPK2, MPK3). The cell has 25 devices, sized as in XOR2_X1. CI drives the gates of its inverter and of MNS1, as A drives those of its inverter and of MNX1, so the two pins load their drivers alike, while B drives its inverter only.
 
-The cell is 32 sites wide, set by its NMOS row. Every PMOS diffusion break has its NMOS break below it, so that each inverter's gates run as one straight poly stripe, and the 0.80 um NMOS of the restoring and output inverters share no diffusion with 0.60 um devices (Gat.d). The five NMOS diffusions take 13.95 um of Activ and, with four Act.b gaps and the two side margins, 15.06 um against the 14.88 um of 31 sites. Pins B, A and CI are on pin tracks 4, 7 and 17, and CO and S on 27 and 30. Fifteen Metal2 jumpers on other pin tracks carry internal nets and are covered by obstructions.
+The cell is 32 sites wide, set by its NMOS row. The NMOS and PMOS of each inverter are placed one above the other, so that its gates run as one straight poly stripe, and the 0.80 um NMOS of the restoring and output inverters share no diffusion with 0.60 um devices (Gat.d). The sum pass pair and the carry pass pair each have a diffusion of their own. The seven NMOS diffusions take 13.72 um of Activ and, with six Act.b gaps and the two side margins, 15.25 um against the 14.88 um of 31 sites. Pins B, A and CI are on pin tracks 4, 7 and 17, and CO and S on 28 and 30. Fifteen Metal2 jumpers on other pin tracks carry internal nets and are covered by obstructions.
 
 6. CMOS_XOR2_X1 and CMOS_FA_X1
 ==============================
@@ -154,30 +154,30 @@ CMOS_FA_X1 is the usual 28-device mirror adder: a carry stage CON = !MAJ(A, B, C
 7. Cell figures
 ===============
 
-The figures below were read from the Liberty files that ``make liberty`` wrote on the netlists that ``signoff extract`` writes, at commit 0353280 for the SPL cells and at commit 8666bf0 for the CMOS cells, and from sign-off. Delays are at typ_3p30V_25C and a 0.2 ns input slew, interpolated linearly to 10 fF between the 1 fF and 21 fF points of the table, and each is the slowest over the arc's ``when`` states. The static current is the spec row of ``signoff run`` at that commit.
+The figures below were read at commit 10987c5 from the committed Liberty files, which ``make liberty`` wrote on the netlists that ``signoff extract`` writes, and from the ``signoff run`` of ``.ci/run`` on a clean clone of that commit. Input capacitance is that of the typical Liberty. Delays are the table points at typ_3p30V_25C, a 0.2 ns input slew and 10 fF, and each is the slowest over the arc's ``when`` states. The static current is the spec row ``static_CELL`` of that run.
 
 ==================  =========  =======  =====================  ==========================  ==================
 cell                area um2   devices  input capacitance fF   delay rise, fall ps         static pA typ, slow
 ==================  =========  =======  =====================  ==========================  ==================
-INV_RA_X1           20.16      7        A 4.09                 A to Y 262, 294             0.75, 45.7
-XOR2_X1             28.22      11       A 5.93, B 3.60         A to Y 320, 339;            0.72, 70.3
-                                                               B to Y 390, 361
-FA_X1               64.51      27       A 6.13, B 3.80,        A to S 787, 817;            7.14, 144.9
-                                        CI 3.86                B to S 773, 814;
-                                                               CI to S 473, 424;
-                                                               A to CO 683, 783;
-                                                               B to CO 743, 737;
-                                                               CI to CO 323, 361
-CMOS_XOR2_X1        42.34      12       A 10.91, B 12.53       A to Y 269, 241;            none
-                                                               B to Y 274, 243
-CMOS_FA_X1          56.45      28       A 15.67, B 15.52,      A to S 572, 469;            none
-                                        CI 10.49               B to S 603, 487;
-                                                               CI to S 574, 503;
-                                                               A to CO 292, 370;
-                                                               B to CO 307, 400;
-                                                               CI to CO 304, 373
+INV_RA_X1           20.16      7        A 4.09                 A to Y 263, 300             0.75, 45.7
+XOR2_X1             28.22      11       A 5.93, B 3.60         A to Y 323, 345;            0.72, 70.3
+                                                               B to Y 393, 368
+FA_X1               64.51      25       A 6.13, B 3.80,        A to S 761, 763;            9.64, 134.6
+                                        CI 6.19                B to S 793, 747;
+                                                               CI to S 446, 402;
+                                                               A to CO 735, 861;
+                                                               B to CO 795, 801;
+                                                               CI to CO 338, 348
+CMOS_XOR2_X1        42.34      12       A 10.91, B 12.53       A to Y 269, 243;            none
+                                                               B to Y 274, 246
+CMOS_FA_X1          56.45      28       A 15.68, B 15.53,      A to S 576, 483;            none
+                                        CI 10.48               B to S 606, 499;
+                                                               CI to S 578, 515;
+                                                               A to CO 298, 383;
+                                                               B to CO 313, 413;
+                                                               CI to CO 310, 386
 ==================  =========  =======  =====================  ==========================  ==================
 
 The CMOS cells have no pass node, so they have no static bench row.
 
-The carry path of FA_X1 (CI to CO) is its fastest arc, because CI reaches the last pass stage through one inverter pair, while A and B pass the first level and its restoring inverter first. The faster carry chain (SPL2) of section 5.1 of *Single Ended Pass-Transistor Logic: A comparison with CMOS and CPL* applies the carry to the last pass stage for the same reason.
+The carry path of FA_X1 (CI to CO) is its fastest arc, because CI passes only its one inverter before the carry pass pair, where CN is the source of MNC1, while A and B pass the first level and its restoring inverter first. The faster carry chain (SPL2) of section 5.1 of *Single Ended Pass-Transistor Logic: A comparison with CMOS and CPL* applies the carry to the last pass stage for the same reason.
