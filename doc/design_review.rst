@@ -1726,10 +1726,10 @@ The repairs left the weaknesses below, each found while they were made.
 12. FA_X1 redesign and driven power
 ===================================
 
-FA_X1 was redrawn for power from the candidates of doc/comparison.rst,
-section 4, and a second power bench drives every cell input from an
-INV_RA_X1. The numbered findings below were made while the work was done,
-except the last, which was made after it.
+FA_X1 was redrawn for power from the candidates of section 4 of *spl13hv
+logic styles compared in SG13G2*, and a second power bench drives every
+cell input from an INV_RA_X1. The numbered findings below were made while
+the work was done, except the last, which was made after it.
 
 12.1 Findings
 -------------

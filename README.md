@@ -27,7 +27,7 @@ Liberty is characterised at the specification's corners below, from the project'
 | typ_3p30V_25C | tt | 3.3 V | 25 C | `lib/spl13hv_typ_3p30V_25C.lib` |
 | slow_3p00V_125C | ss | 3.0 V | 125 C | `lib/spl13hv_slow_3p00V_125C.lib` |
 
-Every table has the input slews 0.05, 0.2, 0.5, 1.0, 1.5 and 2.0 ns (20 to 80 %) and the loads 1, 5, 10, 21, 42, 84 and 210 fF. While an arc is simulated, every output of the cell carries the table's load, so the tables of FA_X1 and CMOS_FA_X1 hold for equal loads on S and CO. `max_transition` is 2 ns. Each output's `max_capacitance` is the load at which its slowest transition, read from the written table, reaches 2 ns, so it differs between corners. Each edge is simulated until every node of the cell that an on channel ties to a rail or an input lies within 1 % of the supply of its DC level. Bilinear interpolation between grid points stays within 5 % or 10 ps of ngspice at the centre of every interval (doc/design_review.rst, section 11).
+Every table has the input slews 0.05, 0.2, 0.5, 1.0, 1.5 and 2.0 ns (20 to 80 %) and the loads 1, 5, 10, 21, 42, 84 and 210 fF. While an arc is simulated, every output of the cell carries the table's load, so the tables of FA_X1 and CMOS_FA_X1 hold for equal loads on S and CO. `max_transition` is 2 ns. Each output's `max_capacitance` is the load at which its slowest transition, read from the written table, reaches 2 ns, so it differs between corners. Each edge is simulated until every node of the cell that an on channel ties to a rail or an input lies within 1 % of the supply of its DC level. Bilinear interpolation between grid points stays within 5 % or 10 ps of ngspice at the centre of every interval (section 11 of *spl13hv design review*).
 
 ## 3. Building and testing
 
